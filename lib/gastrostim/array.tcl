@@ -186,7 +186,7 @@ proc gastrostim::array {args} {
     if {$sum != $units} {gastrostim::fail $cmd "-groups {$groups} add up to $sum, not -units $units"}
     set name [gastrostim::newname $cmd array $name]
     set rail [expr {$dev eq "sg13_hv_nmos" ? "vss" : "vdd"}]
-    set row [pattern $groups $pattern]
+    set row [gastrostim::array::pattern $groups $pattern]
     set slots {}
     for {set d 0} {$d < $dummies} {incr d} {
         lappend slots [dict create name "" role dummy group -1 left $rail right $rail gate $rail lconn c0 rconn c0 gconn c0]
@@ -203,11 +203,11 @@ proc gastrostim::array {args} {
     for {set k 0} {$k < [llength $groups]} {incr k} {lappend tracks d$k; lappend ports d$k}
     set desc [dict create name $name kind array dev $dev w $w l $l rail $rail body $rail \
                   groups $groups pattern $pattern row $row dummies $dummies \
-                  offsets [centroids $row [llength $groups]] \
+                  offsets [gastrostim::array::centroids $row [llength $groups]] \
                   rows [list [dict create gate bottom slots $slots]] \
                   stack {c0 0} channels [dict create c0 $tracks] ports $ports]
-    set desc [name_devices $desc]
-    draw desc
+    set desc [gastrostim::array::name_devices $desc]
+    gastrostim::array::draw desc
     gastrostim::schematic::write $desc
     set gastrostim::desc($name) $desc
     gastrostim::write [concat [dict get $desc kitcells] [list $name]]
@@ -291,11 +291,10 @@ proc gastrostim::array::draw {varname} {
     if {[lsearch -exact [cellname list allcells] $name] >= 0} {
         # a cell of this name drawn before in this session is drawn anew
         load $name
-        select top cell
+        box values -100000 -100000 100000 100000
+        select area
         delete
-        erase
-        box values -1000 -1000 1000 1000
-        erase
+        select clear
     } else {
         cellname create $name
         load $name

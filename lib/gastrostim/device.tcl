@@ -34,13 +34,16 @@ proc gastrostim::device::make {dev w l gate} {
     set rects {}
     set labels {}
     set layer ""
+    # file units: 0.01 um (one lambda of the kit) times a/b of "magscale a b"
+    set u 0.01
     set f [open $tmp.mag]
     foreach line [split [read $f] \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> ma mb]} {set u [expr {0.01 * $ma / $mb}]; continue}
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            lappend rects $layer [list [expr {$a*0.005}] [expr {$b*0.005}] [expr {$c*0.005}] [expr {$d*0.005}]]
+            lappend rects $layer [list [expr {$a*$u}] [expr {$b*$u}] [expr {$c*$u}] [expr {$d*$u}]]
         } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)} $line -> ll x y name]} {
-            lappend labels $name [list [expr {$x*0.005}] [expr {$y*0.005}]]
+            lappend labels $name [list [expr {$x*$u}] [expr {$y*$u}]]
         }
     }
     close $f

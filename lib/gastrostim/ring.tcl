@@ -68,10 +68,10 @@ proc gastrostim::ringcell::draw {name type around inner net space} {
     set ry2 [expr {$y2 + $space + $h}]
     if {[lsearch -exact [cellname list allcells] $name] >= 0} {
         load $name
-        select top cell
+        box values -100000 -100000 100000 100000
+        select area
         delete
-        box values -1000 -1000 1000 1000
-        erase
+        select clear
     } else {
         cellname create $name
         load $name

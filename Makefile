@@ -1,0 +1,62 @@
+# gastrostim -- views, sign-off, benches and tests (architecture §7).
+#   make views                 every cell of every block into build/views (.mag, .sch, .sym, .spice)
+#   make signoff BLOCK=b       signoff run signoff/b.toml (the full sign-off; minutes)
+#   make sim BLOCK=b BENCH=x [CORNER=c]   one bench at one corner, for design work
+#   make gds BLOCK=b           GDS of the block's cells from the freshly built .mag, into build/gds
+#   make test                  the project's own tests; last line "N passed, N failed"
+# Not built yet (each stops with a line that says so and fails): mc, cace, lvs-kit, ringcheck, datasheet.
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+BLOCK ?= mirrors
+BENCH ?=
+CORNER ?= tt
+BUILD := build
+VIEWS := $(BUILD)/views
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+# xschem wants $HOME/.xschem; a private HOME keeps runs apart from the user's and works with none
+XHOME := $(abspath $(BUILD))/xschem-home
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+# the cell scripts, one per block
+CELL_SCRIPTS := cells/mirrors.tcl
+
+.PHONY: views gds signoff sim test mc cace lvs-kit ringcheck datasheet clean
+
+views:
+	@test -f $(MAGICRC) || { echo "views: the kit's Magic rc file $(MAGICRC) is missing"; exit 1; }
+	rm -rf $(VIEWS) && mkdir -p $(VIEWS) $(XHOME)/.xschem
+	for s in $(CELL_SCRIPTS); do \
+	  GASTROSTIM_VIEWS=$(VIEWS) GASTROSTIM_SCRIPT=$$s $(MAGIC) cells/batch.tcl </dev/null >$(VIEWS)/$$(basename $$s .tcl).magic.log 2>&1 \
+	    || { cat $(VIEWS)/$$(basename $$s .tcl).magic.log; echo "views: $$s failed"; exit 1; }; \
+	done
+	for sch in $(VIEWS)/*.sch; do \
+	  c=$$(basename $$sch .sch); \
+	  HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl "set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath $(VIEWS))" \
+	    -o $(VIEWS) -N $$c.spice $$sch >$(VIEWS)/$$c.xschem.log 2>&1; \
+	  grep -q "^.subckt $$c " $(VIEWS)/$$c.spice 2>/dev/null || { cat $(VIEWS)/$$c.xschem.log; echo "views: xschem wrote no netlist of $$c"; exit 1; }; \
+	done
+	@echo "views: $$(ls $(VIEWS)/*.mag | wc -l) cells in $(VIEWS)"
+
+gds: views
+	mkdir -p $(BUILD)/gds
+	GASTROSTIM_VIEWS=$(VIEWS) GASTROSTIM_GDS=$(BUILD)/gds GASTROSTIM_BLOCK=$(BLOCK) GASTROSTIM_SCRIPT=cells/gds.tcl \
+	  $(MAGIC) cells/batch.tcl </dev/null >$(BUILD)/gds/$(BLOCK).log 2>&1 || { cat $(BUILD)/gds/$(BLOCK).log; exit 1; }
+
+signoff: views
+	signoff run signoff/$(BLOCK).toml
+
+sim: views
+	@test -n "$(BENCH)" || { echo "sim: name the bench, BENCH=..."; exit 1; }
+	signoff sim signoff/$(BLOCK).toml $(BENCH) --corner $(CORNER)
+
+test:
+	bash tests/run
+
+mc cace lvs-kit ringcheck datasheet:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+clean:
+	rm -rf $(BUILD)
