@@ -1,0 +1,180 @@
+* mirror.ctl -- the measurement of a ratioed current mirror cell, written once and included by
+* every mirror deck (benches/mirror_*.sp) as:  .include benches/measure/mirror.ctl
+*
+* Figures (architecture section 2), printed as "name = value", all three or none:
+*   ratio_err_pct  max over the outputs j of |Ij / ((rj / r0) * Iin) - 1| * 100, every output at VDD/2
+*   unit_err_pct   (I1 / ((r1 / r0) * Iin) - 1) * 100, signed: the error of out1, the ratio-1 output
+*   rout_mohm      dV / dI of out1 over VDD/2 - 0.1 V .. VDD/2 + 0.1 V, in Mohm, with I the current
+*                  into the cell's out1 pin (positive for a sink and for a source alike)
+* Ij is the output current in the cell's own direction: into outj for an n cell (a sink), out of
+* outj for a p cell (a source). Iin is the dc value of the input source, r0 the diode's units.
+*
+* What the deck must hold before this include:
+*   iin              the input current source, Iin = r0 x 1 uA
+*   vout1 .. voutN   voltage sources that hold the nodes out1 .. outN at VDD/2; their currents
+*                    are the output currents
+*   .csparam out_sinks = 1     1: the outputs sink current (n cell), 0: they source it (p cell)
+*   .csparam n_out = N         the number of outputs
+*   .csparam ratio_in = r0     units of the diode branch
+*   .csparam ratio_out1 = r1   units of each output, ratio_out1 .. ratio_outN
+*
+* Method: one DC sweep of vout1 over VDD/2 - 0.1, VDD/2, VDD/2 + 0.1 V, every other output at
+* VDD/2. The middle point is the operating point of the ratio figures; the ends give rout.
+*
+* A run that cannot measure prints no figure. If the sweep does not converge, a source, node or
+* .csparam is missing, or a value is not a finite number, it prints "Error: mirror.ctl: ..." for
+* each fault and quits with exit code 1, so that the run is void.
+* A value is finite when |x| < 1e30, which a nan fails too. 1e99 marks a value not read.
+
+.control
+
+let mirror_faults = 0
+
+* --- what the deck says (each read starts from the mark 1e99, so that a missing one shows)
+let sinks = 1e99
+let sinks = out_sinks
+let nout = 1e99
+let nout = n_out
+let r0 = 1e99
+let r0 = ratio_in
+let iin_a = 1e99
+let iin_a = @iin[dc]
+let vmid = 1e99
+let vmid = @vout1[dc]
+
+if sinks eq 1
+  let sense = -1
+else
+  if sinks eq 0
+    let sense = 1
+  else
+    echo "Error: mirror.ctl: out_sinks must be 1 (n cell) or 0 (p cell): missing or garbled"
+    let mirror_faults = mirror_faults + 1
+  end
+end
+if not (nout ge 1 and nout le 16 and nout eq floor(nout))
+  echo "Error: mirror.ctl: n_out must be a whole number 1 .. 16: missing or garbled"
+  let mirror_faults = mirror_faults + 1
+end
+if not (r0 gt 0 and r0 lt 1e30)
+  echo "Error: mirror.ctl: ratio_in must be a positive number: missing or garbled"
+  let mirror_faults = mirror_faults + 1
+end
+if not (iin_a gt 0 and iin_a lt 1e30)
+  echo "Error: mirror.ctl: no input current: the source iin is missing or not positive"
+  let mirror_faults = mirror_faults + 1
+end
+if not (abs(vmid) lt 1e30)
+  echo "Error: mirror.ctl: the source vout1 is missing"
+  let mirror_faults = mirror_faults + 1
+end
+
+* the ratio of each output to the input, rj / r0
+if mirror_faults eq 0
+  let gain = vector(nout)
+  let j = 1
+  while j le nout
+    let rj = 1e99
+    let rj = ratio_out$&j
+    if not (rj gt 0 and rj lt 1e30)
+      echo "Error: mirror.ctl: ratio_out$&j must be a positive number: missing or garbled"
+      let mirror_faults = mirror_faults + 1
+    else
+      let gain[j - 1] = rj / r0
+    end
+    let j = j + 1
+  end
+end
+
+* --- the sweep
+* rout is a change of about 1e-12 A on currents of 1e-6 A, finer than ngspice's default reltol
+* (1e-3) asks Newton to settle, so the sweep runs at reltol = 1e-7.
+if mirror_faults eq 0
+  option reltol=1e-7
+  let vlo = vmid - 0.1
+  let vhi = vmid + 0.1
+  dc vout1 $&vlo $&vhi 0.1
+
+  * all three points, at the voltages asked for
+  let vsweep = 1e99
+  let vsweep = v(out1)
+  if length(vsweep) ne 3
+    echo "Error: mirror.ctl: the DC sweep did not converge at all three points (node out1 missing?)"
+    let mirror_faults = mirror_faults + 1
+  else
+    if not (abs(vsweep[0] - vlo) le 1e-6 and abs(vsweep[1] - vmid) le 1e-6 and abs(vsweep[2] - vhi) le 1e-6)
+      echo "Error: mirror.ctl: the DC sweep of vout1 did not run over VDD/2 +- 0.1 V"
+      let mirror_faults = mirror_faults + 1
+    end
+  end
+end
+
+* --- the figures
+if mirror_faults eq 0
+  let worst = 0
+  let unit_err = 1e99
+  let j = 1
+  while j le nout
+    let vj = unitvec(3) * 1e99
+    let vj = v(out$&j)
+    let ij = unitvec(3) * 1e99
+    let ij = i(vout$&j)
+    if not (abs(vj[1] - vmid) le 1e-6)
+      echo "Error: mirror.ctl: node out$&j is not held at VDD/2 (node or source vout$&j missing?)"
+      let mirror_faults = mirror_faults + 1
+    else
+      if not (abs(ij[1]) lt 1e30)
+        echo "Error: mirror.ctl: no finite current in vout$&j"
+        let mirror_faults = mirror_faults + 1
+      else
+        let err = 1e99
+        let err = (sense * ij[1] / (gain[j - 1] * iin_a) - 1) * 100
+        if not (abs(err) lt 1e30)
+          echo "Error: mirror.ctl: the error of out$&j is not a finite number"
+          let mirror_faults = mirror_faults + 1
+        end
+        if abs(err) gt worst
+          let worst = abs(err)
+        end
+        if j eq 1
+          let unit_err = err
+        end
+      end
+    end
+    let j = j + 1
+  end
+
+  * out1: dV / dI with I into the pin, which is minus the current of vout1
+  let rout = 1e99
+  let i1 = unitvec(3) * 1e99
+  let i1 = i(vout1)
+  let di = i1[0] - i1[2]
+  if not (abs(di) gt 0 and abs(di) lt 1e30)
+    echo "Error: mirror.ctl: the current of out1 does not change over the sweep: rout not finite"
+    let mirror_faults = mirror_faults + 1
+  else
+    let rout = (vsweep[2] - vsweep[0]) / di / 1e6
+  end
+end
+
+if mirror_faults eq 0
+  if not (abs(worst) lt 1e30 and abs(unit_err) lt 1e30 and abs(rout) lt 1e30)
+    echo "Error: mirror.ctl: a figure is not a finite number"
+    let mirror_faults = mirror_faults + 1
+  end
+end
+
+if mirror_faults eq 0
+  let ratio_err_pct = worst
+  let unit_err_pct = unit_err
+  let rout_mohm = rout
+  print ratio_err_pct
+  print unit_err_pct
+  print rout_mohm
+else
+  echo "Error: mirror.ctl: $&mirror_faults fault(s): no figure printed"
+  set noaskquit
+  quit 1
+end
+
+.endc

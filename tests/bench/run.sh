@@ -1,0 +1,191 @@
+#!/usr/bin/env bash
+# tests/bench/run.sh -- tests of the mirror measurement, benches/measure/mirror.ctl.
+#
+# Each case builds a deck from a real bench deck (benches/mirror_n_cascode.sp or
+# benches/mirror_p_cascode.sp, less its title line) under a models-free header (.param vdd=3.3,
+# .temp 37, the planted .params) with a behavioural fixture in place of the cell
+# (tests/fixtures/mirror_fixture*.sp), and runs ngspice -b on it, one thread, from a folder of its
+# own. The deck finds the control file as signoff's runs do: through sourcepath = the repo root.
+# The printed figures are checked against a hand calculation (in the comments of each case).
+#
+# Prints one line per case: PASS name, FAIL name: reason, or MISS name: reason (a known miss that
+# stays listed and does not fail). Exit 0 if no FAIL, else 1.
+# Needs ngspice on PATH. Does not depend on HOME or on the current folder.
+
+set -u
+cd "$(dirname "$0")/../.." || exit 1
+root=$PWD
+fails=0
+
+if ! command -v ngspice >/dev/null 2>&1; then
+    echo "FAIL setup: ngspice not found on PATH"
+    exit 1
+fi
+mkdir -p build || { echo "FAIL setup: cannot make build/"; exit 1; }
+work=$(mktemp -d "$root/build/bench-test.XXXXXX") || { echo "FAIL setup: no temp folder under build/"; exit 1; }
+trap 'rm -rf "$work"' EXIT
+mkdir -p "$work/init" "$work/home"
+cat > "$work/init/.spiceinit" <<EOF
+set num_threads=1
+set numdgt=10
+setcs sourcepath = ( \$sourcepath '$root' )
+EOF
+
+fixture=$root/tests/fixtures/mirror_fixture.sp
+no_out3=$root/tests/fixtures/mirror_fixture_no_out3.sp
+for f in "$fixture" "$no_out3" benches/mirror_n_cascode.sp benches/mirror_p_cascode.sp benches/measure/mirror.ctl; do
+    [ -f "$f" ] || { echo "FAIL setup: $f is missing"; exit 1; }
+done
+
+# run NAME CELL FIXTURE "E1 E2 E3 ROUT TRAP [VDD]" [SED-EXPRESSION]
+# Writes $work/NAME/{deck.sp,log,rc}: the bench deck of CELL (n or p) with FIXTURE in place of
+# the cell, the planted values as .params (VDD 3.3 unless given), and the optional sed edit
+# applied to the deck's body.
+run() {
+    local name=$1 cell=$2 fix=$3 edit=${5:-}
+    local e1 e2 e3 rout trap vdd
+    read -r e1 e2 e3 rout trap vdd <<<"$4"
+    local dir=$work/$name
+    mkdir -p "$dir"
+    {
+        echo "* test $name: bench mirror_${cell}_cascode on $(basename "$fix")"
+        echo ".param vdd=${vdd:-3.3}"
+        echo ".temp 37"
+        echo ".param fx_e1=$e1 fx_e2=$e2 fx_e3=$e3 fx_rout=$rout fx_trap=$trap"
+        echo ".include $fix"
+        tail -n +2 "benches/mirror_${cell}_cascode.sp" | sed -e "${edit:-s/^//}"
+    } > "$dir/deck.sp"
+    if [ -n "$edit" ] && tail -n +2 "benches/mirror_${cell}_cascode.sp" | cmp -s - <(tail -n +6 "$dir/deck.sp"); then
+        fail "$name" "the edit '$edit' changed nothing in the deck"; return 1
+    fi
+    (cd "$dir" && HOME=$work/home SPICE_USERINIT_DIR=$work/init timeout 120 ngspice -b deck.sp > log 2>&1
+     echo $? > rc)
+}
+
+# figure NAME FIGURE: the value printed as "FIGURE = value", or nothing (and status 1) unless
+# it was printed exactly once
+figure() {
+    local lines
+    lines=$(grep -E "^$2 = " "$work/$1/log")
+    [ "$(printf '%s\n' "$lines" | grep -c .)" = 1 ] || return 1
+    printf '%s\n' "$lines" | sed -e "s/^$2 = //"
+}
+
+# near GOT WANT TOL [rel]: |GOT - WANT| <= TOL (or <= TOL x |WANT| with rel); fails on a non-number
+near() {
+    awk -v g="$1" -v w="$2" -v t="$3" -v r="${4:-}" 'BEGIN {
+        if (g !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/) exit 1
+        d = g - w; if (d < 0) d = -d
+        lim = (r == "rel") ? t * (w < 0 ? -w : w) : t
+        exit !(d <= lim) }'
+}
+
+# above GOT LIMIT / below GOT LIMIT
+above() { awk -v g="$1" -v l="$2" 'BEGIN { exit !(g > l) }'; }
+below() { awk -v g="$1" -v l="$2" 'BEGIN { exit !(g < l) }'; }
+
+pass() { echo "PASS $1"; }
+fail() { echo "FAIL $1: $2"; fails=$((fails + 1)); }
+
+# expect NAME CELL "E1 E2 E3 ROUT" RATIO UNIT ROUT_MOHM [VDD]: a clean run that prints the
+# three figures: ratio and unit within 1e-4 percentage points, rout within 1 %
+expect() {
+    local name=$1 cell=$2 planted=$3 want_ratio=$4 want_unit=$5 want_rout=$6
+    run "$name" "$cell" "$fixture" "$planted 0 ${7:-}"
+    local log=$work/$name/log rc ratio unit rout
+    rc=$(cat "$work/$name/rc")
+    if [ "$rc" != 0 ] || grep -q '^Error' "$log"; then
+        fail "$name" "ngspice exit $rc or an error: $(grep -m1 '^Error' "$log")"; return 1
+    fi
+    ratio=$(figure "$name" ratio_err_pct) || { fail "$name" "ratio_err_pct not printed once"; return 1; }
+    unit=$(figure "$name" unit_err_pct) || { fail "$name" "unit_err_pct not printed once"; return 1; }
+    rout=$(figure "$name" rout_mohm) || { fail "$name" "rout_mohm not printed once"; return 1; }
+    near "$ratio" "$want_ratio" 1e-4 || { fail "$name" "ratio_err_pct = $ratio, want $want_ratio"; return 1; }
+    near "$unit" "$want_unit" 1e-4 || { fail "$name" "unit_err_pct = $unit, want $want_unit"; return 1; }
+    near "$rout" "$want_rout" 0.01 rel || { fail "$name" "rout_mohm = $rout, want $want_rout within 1 %"; return 1; }
+    GOT_RATIO=$ratio GOT_UNIT=$unit GOT_ROUT=$rout
+    return 0
+}
+
+# void NAME: the run printed no figure, printed an Error line and exited non-zero
+void() {
+    local name=$1 log=$work/$1/log rc
+    rc=$(cat "$work/$name/rc")
+    if grep -qE '^(ratio_err_pct|unit_err_pct|rout_mohm) *=' "$log"; then
+        fail "$name" "a figure was printed: $(grep -m1 -E '^(ratio_err_pct|unit_err_pct|rout_mohm) *=' "$log")"
+    elif ! grep -qE '^[[:space:]]*(Error|ERROR|Fatal|FATAL)\b|^[[:space:]]*error:' "$log"; then
+        fail "$name" "no figure, but no Error line either (signoff would not void the run)"
+    elif [ "$rc" = 0 ]; then
+        fail "$name" "no figure and an Error line, but ngspice exited 0"
+    else
+        pass "$name"
+    fi
+}
+
+R=2e9   # planted output resistance, ohm: 2000 Mohm
+
+for c in n p; do
+    # 1. Just past and just under the 0.5 % limit, on out3 (ratio 4):
+    #    I3 = 4 x (1 + 0.0051) x Iin  ->  |I3 / (4 Iin) - 1| = 0.0051 -> 0.51 %; out1, out2 exact,
+    #    so ratio_err_pct = 0.51, unit_err_pct = 0. With -0.0049: |-0.0049| -> 0.49 %.
+    if expect "${c}_ratio_just_past" $c "0 0 0.0051 $R" 0.51 0 2000; then
+        above "$GOT_RATIO" 0.5 && pass "${c}_ratio_just_past" || fail "${c}_ratio_just_past" "$GOT_RATIO does not read past 0.5"
+    fi
+    if expect "${c}_ratio_just_under" $c "0 0 -0.0049 $R" 0.49 0 2000; then
+        below "$GOT_RATIO" 0.5 && pass "${c}_ratio_just_under" || fail "${c}_ratio_just_under" "$GOT_RATIO does not read under 0.5"
+    fi
+
+    # 2. The worst output, unequal errors in both orders:
+    #    e = (+0.45 %, +0.1 %, -0.2 %): worst |e| is out1 -> 0.45 (a pick of out3 would read 0.2);
+    #    e = (-0.2 %, +0.1 %, +0.45 %): worst is out3 -> 0.45 (a pick of out1 would read 0.2).
+    #    unit_err_pct = e1 x 100: +0.45 and -0.2.
+    expect "${c}_worst_on_out1" $c "0.0045 0.001 -0.002 $R" 0.45 0.45 2000 && pass "${c}_worst_on_out1"
+    expect "${c}_worst_on_out3" $c "-0.002 0.001 0.0045 $R" 0.45 -0.2 2000 && pass "${c}_worst_on_out3"
+
+    # 3. The sign of unit_err_pct: I1 = (1 + e1) x Iin -> (I1 / Iin - 1) x 100 = e1 x 100,
+    #    +0.003 -> +0.3, -0.003 -> -0.3; ratio_err_pct = |e1| x 100 = 0.3.
+    expect "${c}_unit_sign_plus" $c "0.003 0 0 $R" 0.3 0.3 2000 && pass "${c}_unit_sign_plus"
+    expect "${c}_unit_sign_minus" $c "-0.003 0 0 $R" 0.3 -0.3 2000 && pass "${c}_unit_sign_minus"
+
+    # 4. rout: out1 carries (V - VDD/2) / R on top of its mirrored current, so over VDD/2 +- 0.1 V
+    #    dI = 0.2 V / R and dV / dI = R: 2e9 ohm -> 2000 Mohm, and 5e10 ohm -> 50000 Mohm.
+    expect "${c}_rout_2000" $c "0 0 0 2e9" 0 0 2000 && pass "${c}_rout_2000"
+    expect "${c}_rout_50000" $c "0 0 0 5e10" 0 0 50000 && pass "${c}_rout_50000"
+    #    Either side of the 1000 Mohm limit: 990 Mohm reads under it, 1010 Mohm over it.
+    if expect "${c}_rout_just_under" $c "0 0 0 0.99e9" 0 0 990; then
+        below "$GOT_ROUT" 1000 && pass "${c}_rout_just_under" || fail "${c}_rout_just_under" "$GOT_ROUT does not read under 1000"
+    fi
+    if expect "${c}_rout_just_over" $c "0 0 0 1.01e9" 0 0 1010; then
+        above "$GOT_ROUT" 1000 && pass "${c}_rout_just_over" || fail "${c}_rout_just_over" "$GOT_ROUT does not read over 1000"
+    fi
+    #    At VDD = 3.6 V the sweep follows VDD/2 = 1.8 V: the same planted values read the same.
+    expect "${c}_vdd_3v6" $c "0.003 0 -0.004 2e9" 0.4 0.3 2000 3.6 && pass "${c}_vdd_3v6"
+
+    # 5. A missing node: the cell lacks out3, which the deck connects (ngspice refuses the
+    #    instance); and a deck without the source vout3 (out3 floats, no current to read).
+    run "${c}_missing_node_cell" $c "$no_out3" "0 0 0 $R 0" &&
+        void "${c}_missing_node_cell"
+    run "${c}_missing_node_deck" $c "$fixture" "0 0 0 $R 0" '/^vout3 /d' &&
+        void "${c}_missing_node_deck"
+
+    # 6. An operating point that cannot converge: fx_trap = 1 adds a node with no DC solution.
+    run "${c}_no_convergence" $c "$fixture" "0 0 0 $R 1" &&
+        void "${c}_no_convergence"
+
+    # 7. A missing or garbled control file, or a garbled description in the deck.
+    run "${c}_include_missing" $c "$fixture" "0 0 0 $R 0" 's|benches/measure/mirror.ctl|benches/measure/no_such.ctl|' &&
+        void "${c}_include_missing"
+    head -n 60 benches/measure/mirror.ctl > "$work/truncated.ctl"
+    run "${c}_include_truncated" $c "$fixture" "0 0 0 $R 0" "s|benches/measure/mirror.ctl|$work/truncated.ctl|" &&
+        void "${c}_include_truncated"
+    sed -e 's|let err = (sense|let err = (sensx|' benches/measure/mirror.ctl > "$work/garbled.ctl"
+    cmp -s benches/measure/mirror.ctl "$work/garbled.ctl" && fail "${c}_include_garbled" "the garbling changed nothing"
+    run "${c}_include_garbled" $c "$fixture" "0 0 0 $R 0" "s|benches/measure/mirror.ctl|$work/garbled.ctl|" &&
+        void "${c}_include_garbled"
+    run "${c}_sense_garbled" $c "$fixture" "0 0 0 $R 0" 's|^\.csparam out_sinks = .*|.csparam out_sinks = 2|' &&
+        void "${c}_sense_garbled"
+    run "${c}_ratio_missing" $c "$fixture" "0 0 0 $R 0" '/^\.csparam ratio_out2 /d' &&
+        void "${c}_ratio_missing"
+done
+
+if [ "$fails" = 0 ]; then exit 0; else exit 1; fi
