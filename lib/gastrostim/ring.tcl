@@ -40,19 +40,41 @@ proc gastrostim::ring {args} {
     return $name
 }
 
-# what the ring needs of a cell read from disk: its box and port names (no places: no strap)
+# what the ring needs of a cell read from disk: its box, and its ports with their places, from the
+# port labels of its .mag (a label line "rlabel LAYER x1 y1 x2 y2 ... NAME" followed by "port N ...")
 proc gastrostim::ringcell::from_disk {cell} {
+    set path [file join [gastrostim::output] $cell.mag]
     addpath [gastrostim::output]
     load $cell
     select top cell
     set b [box values]
-    set ports {}
-    set i [port first]
-    while {$i != -1} {
-        lappend ports [port $i name]
-        set i [port $i next]
+    set f [open $path]
+    set lines [split [read $f] \n]
+    close $f
+    set u 0.01
+    set found {}
+    set last ""
+    foreach line $lines {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> ma mb]} {set u [expr {0.01 * $ma / $mb}]}
+        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \S+ (\S+)} $line -> layer x1 y1 x2 y2 name]} {
+            set last [list $name [gastrostim::snap [expr {($x1 + $x2) / 2.0 * $u}]] [gastrostim::snap [expr {($y1 + $y2) / 2.0 * $u}]] $layer]
+        } elseif {$last ne "" && [regexp {^port (\d+)} $line -> index]} {
+            lappend found [list $index {*}$last]
+            set last ""
+        } else {
+            set last ""
+        }
     }
-    return [dict create box $b ports $ports portxy {}]
+    set ports {}
+    set portxy {}
+    foreach p [lsort -integer -index 0 $found] {
+        lassign $p index name x y layer
+        if {$name ni $ports} {
+            lappend ports $name
+            dict set portxy $name [list $x $y $layer]
+        }
+    }
+    return [dict create box $b ports $ports portxy $portxy]
 }
 
 proc gastrostim::ringcell::draw {name type around inner net space} {

@@ -57,6 +57,15 @@ foreach groups {{1 1 2 4} {2 2 4 8} {1 3}} {
     } -result [list $groups ok]
 }
 
+foreach groups {{8 4 2 2} {4 1 1 2} {2 1 1 4} {3 1} {1 1 1 3} {3 1 1 1} {5 3}} {
+    test centroid-order-[join $groups -] "centroid pattern with unequal groups in another order, {$groups}" -body {
+        set row [gastrostim::array::pattern $groups centroid]
+        set counts {}
+        for {set k 0} {$k < [llength $groups]} {incr k} {lappend counts [llength [lsearch -all $row $k]]}
+        list $counts [centroid_ok $groups [gastrostim::array::centroids $row [llength $groups]]]
+    } -result [list $groups ok]
+}
+
 test centroid-1124-row "the {1 1 2 4} row as drawn: 3 2 3 0 1 3 2 3" -body {
     gastrostim::array::pattern {1 1 2 4} centroid
 } -result {3 2 3 0 1 3 2 3}
@@ -188,6 +197,16 @@ test ring-ntap-well "an ntap ring sits in an n-well that covers it and the cell 
     set ring [dict get $gastrostim::desc(pr) ring]
     list [closed [file join $d pr.mag] hvnsubdiffcont $ring] [closed [file join $d pr.mag] nwell $ring]
 } -result {0 0}
+
+test ring-from-disk "a ring around a cell read from the output folder carries its ports and joins its rail" -body {
+    set d [fresh]
+    gastrostim::mirror -ratio {1 1} -name disk
+    set inner [dict get $gastrostim::desc(disk) portxy]
+    unset gastrostim::desc(disk)
+    gastrostim::ring -type ptap -around disk -name diskring
+    set outer [dict get $gastrostim::desc(diskring) portxy]
+    list [dict get $gastrostim::desc(diskring) ports] [expr {$inner eq $outer}]
+} -result {{vss iin ibias out1} 1}
 
 # ---- files and names ----------------------------------------------------------------------
 

@@ -1,6 +1,7 @@
 #!/bin/bash
 # Runs the library's tcltest suite in batch Magic with the kit's rc file and prints one line per
-# test: PASS name / FAIL name: what it saw. Exit 0 if none failed.
+# test: PASS name / FAIL name: what it saw / MISS name: reason (a known miss listed in
+# tests/lib/misses.txt). Exit 0 if none failed.
 set -u
 cd "$(dirname "$0")/../.." || exit 2
 : "${PDK_ROOT:=/opt/pdk}"
@@ -12,16 +13,27 @@ log=$work/tcltest.log
 GASTROSTIM_TESTDIR=$work GASTROSTIM_SCRIPT=tests/lib/all.tcl TMPDIR=$work \
   magic -dnull -noconsole -rcfile "$rc" cells/batch.tcl </dev/null >"$log" 2>&1
 status=$?
-awk '
-  /^\+\+\+\+ [^ ]+ PASSED/ { print "PASS lib:" $2; next }
-  /^==== [^ ]+ FAILED$/      { print "FAIL lib:" $2; next }
-' "$log"
+awk -v misses=tests/lib/misses.txt '
+  BEGIN { while ((getline line < misses) > 0) if (line !~ /^#/ && line ~ /: /) {
+            n = index(line, ": "); why[substr(line, 1, n - 1)] = substr(line, n + 2) } }
+  /^\+\+\+\+ [^ ]+ PASSED/ {
+      if ($2 in why) print "FAIL lib:" $2 ": listed in tests/lib/misses.txt but passes; take it off the list"
+      else print "PASS lib:" $2
+      next }
+  /^==== [^ ]+ FAILED$/ {
+      if ($2 in why) print "MISS lib:" $2 ": " why[$2]
+      else print "FAIL lib:" $2
+      next }
+' "$log" > "$work/cases"
+cat "$work/cases"
 total=$(grep -E '^[A-Za-z0-9_.]+:[[:space:]]+Total' "$log" | tail -1)
 if [ -z "$total" ]; then
   echo "FAIL lib:suite: tcltest printed no totals (exit $status); log follows"; tail -40 "$log"; exit 1
 fi
-if [ $status -ne 0 ] || grep -q "^==== " "$log"; then
-  grep -A12 "^==== " "$log" | head -120
+if [ $status -ne 0 ] || grep -q "^FAIL " "$work/cases"; then
+  for t in $(grep "^FAIL lib:" "$work/cases" | sed 's/^FAIL lib:\([^:]*\).*/\1/'); do
+    grep -A12 "^==== $t " "$log" | head -40
+  done
   exit 1
 fi
 exit 0
