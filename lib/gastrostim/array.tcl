@@ -240,14 +240,22 @@ proc gastrostim::array::draw {varname} {
     set pitch $gastrostim::route::pitch
     set name [dict get $desc name]
     set dev [dict get $desc dev]
-    set w [dict get $desc w]
-    set l [dict get $desc l]
-    # the two device cells (gate contact at the bottom or the top)
-    set geo(bottom) [gastrostim::device::make $dev $w $l bottom]
-    set geo(top) [gastrostim::device::make $dev $w $l top]
-    set kitcells [list [dict get $geo(bottom) cell] [dict get $geo(top) cell]]
-    lassign [dict get $geo(bottom) diff] dx1 dx2
-    set px [gastrostim::snap [expr {$dx2 - $dx1 + $gap_x}]]
+    # the device cell of each row: its size (the row's own w and l, else the description's) and
+    # the side of its gate contact; the column pitch fits the widest
+    set rows [dict get $desc rows]
+    set kitcells {}
+    set widest 0.0
+    for {set r 0} {$r < [llength $rows]} {incr r} {
+        set row [lindex $rows $r]
+        set w [expr {[dict exists $row w] ? [dict get $row w] : [dict get $desc w]}]
+        set l [expr {[dict exists $row l] ? [dict get $row l] : [dict get $desc l]}]
+        set geo($r) [gastrostim::device::make $dev $w $l [dict get $row gate]]
+        set c [dict get $geo($r) cell]
+        if {$c ni $kitcells} {lappend kitcells $c}
+        lassign [dict get $geo($r) diff] dx1 dx2
+        set widest [expr {max($widest, $dx2 - $dx1)}]
+    }
+    set px [gastrostim::snap [expr {$widest + $gap_x}]]
     set rows [dict get $desc rows]
     set ncol [llength [dict get [lindex $rows 0] slots]]
     # vertical positions, bottom to top
@@ -255,8 +263,7 @@ proc gastrostim::array::draw {varname} {
     set prev ""
     foreach item [dict get $desc stack] {
         if {[string is integer -strict $item]} {
-            set g [dict get [lindex $rows $item] gate]
-            lassign [dict get $geo($g) bbox] bx1 by1 bx2 by2
+            lassign [dict get $geo($item) bbox] bx1 by1 bx2 by2
             if {$prev eq "row"} {set y [expr {$y + $gap_y}]}
             set rowy($item) [gastrostim::snap [expr {$y - $by1}]]
             set y [expr {$y + $by2 - $by1}]
@@ -302,13 +309,12 @@ proc gastrostim::array::draw {varname} {
     # devices
     for {set r 0} {$r < [llength $rows]} {incr r} {
         set row [lindex $rows $r]
-        set g [dict get $row gate]
         set col 0
         foreach slot [dict get $row slots] {
             if {[dict get $slot role] ne ""} {
                 set x [expr {$col * $px}]
                 box values [gastrostim::snap $x] $rowy($r) [gastrostim::snap $x] $rowy($r)
-                getcell [dict get $geo($g) cell] child 0 0
+                getcell [dict get $geo($r) cell] child 0 0
                 identify [dict get $slot name]
             }
             incr col
@@ -317,15 +323,14 @@ proc gastrostim::array::draw {varname} {
     # stubs and links
     for {set r 0} {$r < [llength $rows]} {incr r} {
         set row [lindex $rows $r]
-        set g [dict get $row gate]
-        set gy [lindex [dict get $geo($g) gate] 1]
+        set gy [lindex [dict get $geo($r) gate] 1]
         set col 0
         foreach slot [dict get $row slots] {
             if {[dict get $slot role] eq ""} {incr col; continue}
             set x [expr {$col * $px}]
             set y $rowy($r)
             foreach side {left right} conn {lconn rconn} {
-                lassign [dict get $geo($g) $side] sx sy1 sy2
+                lassign [dict get $geo($r) $side] sx sy1 sy2
                 set sx [expr {$x + $sx}]
                 set ch [dict get $slot $conn]
                 set net [dict get $slot $side]
@@ -335,9 +340,20 @@ proc gastrostim::array::draw {varname} {
                     if {$r + 1 < [llength $rows]} {
                         set above [lindex [dict get [lindex $rows [expr {$r + 1}]] slots] $col]
                         if {[dict get $above $conn] eq "link"} {
-                            set ga [dict get [lindex $rows [expr {$r + 1}]] gate]
-                            lassign [dict get $geo($ga) $side] - ay1 -
-                            gastrostim::route::vwire metal2 $sx [expr {$y + $sy2 - 0.1}] [expr {$rowy([expr {$r + 1}]) + $ay1 + 0.1}]
+                            set ra [expr {$r + 1}]
+                            lassign [dict get $geo($ra) $side] ax ay1 -
+                            set ax [expr {$x + $ax}]
+                            set ylo [expr {$y + $sy2 - 0.1}]
+                            set yhi [expr {$rowy($ra) + $ay1 + 0.1}]
+                            if {abs($ax - $sx) < 0.001} {
+                                gastrostim::route::vwire metal2 $sx $ylo $yhi
+                            } else {
+                                # strips of rows of two sizes: a jog in the gap between the rows
+                                set ym [gastrostim::snap [expr {($y + [lindex [dict get $geo($r) bbox] 3] + $rowy($ra) + [lindex [dict get $geo($ra) bbox] 1]) / 2.0}]]
+                                gastrostim::route::vwire metal2 $sx $ylo [expr {$ym + 0.15}]
+                                gastrostim::route::hwire metal2 $ym [expr {min($sx, $ax) - 0.15}] [expr {max($sx, $ax) + 0.15}]
+                                gastrostim::route::vwire metal2 $ax [expr {$ym - 0.15}] $yhi
+                            }
                         }
                     }
                 } elseif {$ch ne ""} {

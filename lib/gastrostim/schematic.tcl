@@ -51,12 +51,14 @@ proc gastrostim::schematic::sch_text {desc} {
     set body [dict get $desc body]
     set r 0
     foreach row [dict get $desc rows] {
+        set w [expr {[dict exists $row w] ? [dict get $row w] : [dict get $desc w]}]
+        set l [expr {[dict exists $row l] ? [dict get $row l] : [dict get $desc l]}]
         set col 0
         foreach slot [dict get $row slots] {
             if {[dict get $slot role] ne ""} {
                 set x [expr {200 + $col * 160}]
                 set y [expr {600 - $r * 160}]
-                append out "C {sg13g2_pr/$sym.sym} $x $y 0 0 {name=[dict get $slot name]\nl=[dict get $desc l]u\nw=[dict get $desc w]u\nng=1\nm=1\nmodel=$sym\nspiceprefix=X\n}\n"
+                append out "C {sg13g2_pr/$sym.sym} $x $y 0 0 {name=[dict get $slot name]\nl=${l}u\nw=${w}u\nng=1\nm=1\nmodel=$sym\nspiceprefix=X\n}\n"
                 foreach {dx dy net flip} [list 20 -30 [dict get $slot left] 1 -20 0 [dict get $slot gate] 0 \
                                               20 30 [dict get $slot right] 1 20 0 $body 1] {
                     append out "C {lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 $flip {name=l$n lab=$net}\n"
@@ -72,7 +74,7 @@ proc gastrostim::schematic::sch_text {desc} {
 
 proc gastrostim::schematic::about {desc} {
     switch -- [dict get $desc kind] {
-        mirror {return "[dict get $desc style] mirror of [dict get $desc dev] units W=[dict get $desc w]u L=[dict get $desc l]u, ratio {[dict get $desc ratio]}, [dict get $desc dummies] dummy a row end"}
+        mirror {return "[dict get $desc style] mirror of [dict get $desc dev] units W=[dict get $desc w]u L=[dict get $desc l]u, cascode units W=[dict get $desc wc]u L=[dict get $desc lc]u, ratio {[dict get $desc ratio]}, [dict get $desc dummies] dummy a row end"}
         array {return "array of [dict get $desc dev] units W=[dict get $desc w]u L=[dict get $desc l]u, groups {[dict get $desc groups]}, [dict get $desc pattern]"}
         ring {return "[dict get $desc type] ring around [dict get $desc around]"}
         default {return [dict get $desc kind]}

@@ -127,6 +127,14 @@ test counts-dummies-2 "two dummies a row end: 2 x (2 + 8 + 3 + 2) + 2 x 2 x 2 = 
     dict get [roles cc2] dummy
 } -result 38
 
+test cascode-size "-wc/-lc size the cascode row, its row-end dummies and the dummy row beside it; the rest stay W x L" -body {
+    set d [fresh]
+    gastrostim::mirror -ratio {1 1 2 4} -w 3 -l 10 -wc 3 -lc 1 -name short
+    set f [open [file join $d short.sch]]; set t [read $f]; close $f
+    # 8 cascode + 3 bias (cascode row) + 2 row-end dummies + 13 dummy row = 26 short devices
+    list [regexp -all {l=1u\n} $t] [regexp -all {l=10u\n} $t]
+} -result {26 26}
+
 # ---- ring ---------------------------------------------------------------------------------
 
 # the rects of LAYER in a .mag, in um
@@ -291,9 +299,10 @@ set bad {
     ratio-negative {gastrostim::mirror -ratio {1 -2} -name x}            {gastrostim::mirror: -ratio entries must be whole numbers of at least 1, not '-2'}
     ratio-one      {gastrostim::mirror -ratio {1} -name x}               {gastrostim::mirror: -ratio needs the diode branch and at least one output, not '1'}
     missing-value  {gastrostim::mirror -name x -ratio}                   {gastrostim::mirror: option -ratio needs a value}
-    unknown-option {gastrostim::mirror -colour red}                      {gastrostim::mirror: unknown option '-colour' (options: -style -dev -w -l -ratio -dummies -pattern -bias -name)}
+    unknown-option {gastrostim::mirror -colour red}                      {gastrostim::mirror: unknown option '-colour' (options: -style -dev -w -l -wc -lc -ratio -dummies -pattern -bias -name)}
     w-negative     {gastrostim::mirror -w -3 -name x}                    {gastrostim::mirror: -w must be a number above 0, not '-3'}
     bias-odd       {gastrostim::mirror -bias 5 -name x}                  {gastrostim::mirror: -bias must be an even number of units, not '5'}
+    lc-zero        {gastrostim::mirror -lc 0 -name x}                    {gastrostim::mirror: -lc must be a number above 0, not '0'}
     ring-nocell    {gastrostim::ring -type ptap -around nosuchcell}      {gastrostim::ring: no cell 'nosuchcell' (not drawn in this session, not in *)}
     ring-type      {gastrostim::ring -type deep -around x}               {gastrostim::ring: -type must be one of ptap, ntap, not 'deep'}
     ring-missing   {gastrostim::ring -type ptap -around}                 {gastrostim::ring: option -around needs a value}

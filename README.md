@@ -53,10 +53,12 @@ kind gives `mirror0`, `array0`, `ring0`, ... (for interactive use; the project's
 pass `-name`). A bad option or value, or a ring around a cell that does not exist, stops the call with
 one line that names it, and writes nothing.
 
-- `gastrostim::mirror -style cascode|basic|wilson -dev sg13_hv_nmos|sg13_hv_pmos -w W -l L -ratio {r0 r1 ...} [-dummies D] [-pattern centroid|interdigitated|plain] [-bias K] [-name N]`:
+- `gastrostim::mirror -style cascode|basic|wilson -dev sg13_hv_nmos|sg13_hv_pmos -w W -l L -ratio {r0 r1 ...} [-wc WC] [-lc LC] [-dummies D] [-pattern centroid|interdigitated|plain] [-bias K] [-name N]`:
   r0 is the diode branch, r1... the outputs, in unit devices. The cascode is a wide-swing cascode
-  with its own bias branch (K units in series from the `ibias` port, default 6). Ports: the rail
+  with its own bias branch (K units in series from the `ibias` port, default 6). Cascode units are
+  WC x LC (default W x L); a short cascode carries less channel charge. Ports: the rail
   (`vss` or `vdd`), `iin`, `ibias`, `out1` ... `outN`.
+- A cell becomes clean in DRC (latch-up ties) and LVS (a tied substrate) once it is ringed.
 - `gastrostim::array -units N [-groups {n0 n1 ...}] [-pattern ...] [-dummies D] [-dev ...] [-w W] [-l L] [-name N]`;
   `gastrostim::array::offsets CELL` gives each group's centroid offset from the centre, in pitches.
 - `gastrostim::ring -type ptap|ntap -around CELL [-net NET] [-space S] [-name N]`: a closed tap ring;
