@@ -88,7 +88,7 @@ proc gastrostim::mirror::cascode_desc {name dev w l wc lc ratio dummies pattern 
     foreach g $row {
         set out [expr {$g == 0 ? "iin" : "out$g"}]
         lappend unit [dict create name "" role unit group $g left x$col right $rail gate iin lconn link rconn c0 gconn c0]
-        lappend casc [dict create name "" role cascode group $g left x$col right $out gate ibias lconn link rconn c1 gconn c1]
+        lappend casc [dict create name "" role cascode group $g left x$col right $out gate ibias lconn link rconn c1 gconn c1 drain right]
         incr col
     }
     for {set j 0} {$j < $nb} {incr j} {
@@ -99,8 +99,11 @@ proc gastrostim::mirror::cascode_desc {name dev w l wc lc ratio dummies pattern 
         } else {
             set top $out; set bottom $in
         }
-        lappend casc [dict create name "" role bias group -1 left bm$j right $top gate ibias lconn link rconn c1 gconn c1]
-        lappend unit [dict create name "" role bias group -1 left bm$j right $bottom gate ibias lconn link rconn c0 gconn c0]
+        # the drain is the end nearer ibias: the right strip where the chain enters, else the link
+        set tdrain [expr {$j % 2 == 0 ? "right" : "left"}]
+        set bdrain [expr {$j % 2 == 0 ? "left" : "right"}]
+        lappend casc [dict create name "" role bias group -1 left bm$j right $top gate ibias lconn link rconn c1 gconn c1 drain $tdrain]
+        lappend unit [dict create name "" role bias group -1 left bm$j right $bottom gate ibias lconn link rconn c0 gconn c0 drain $bdrain]
         if {$top ni $c1} {lappend c1 $top}
         if {$bottom ni $c0} {lappend c0 $bottom}
     }

@@ -59,8 +59,12 @@ proc gastrostim::schematic::sch_text {desc} {
                 set x [expr {200 + $col * 160}]
                 set y [expr {600 - $r * 160}]
                 append out "C {sg13g2_pr/$sym.sym} $x $y 0 0 {name=[dict get $slot name]\nl=${l}u\nw=${w}u\nng=1\nm=1\nmodel=$sym\nspiceprefix=X\n}\n"
-                foreach {dx dy net flip} [list 20 -30 [dict get $slot left] 1 -20 0 [dict get $slot gate] 0 \
-                                              20 30 [dict get $slot right] 1 20 0 $body 1] {
+                # the drain is the left strip unless the slot names the right one (the kit's
+                # device is symmetric, and LVS takes either order)
+                set dside [expr {[dict exists $slot drain] ? [dict get $slot drain] : "left"}]
+                set sside [expr {$dside eq "left" ? "right" : "left"}]
+                foreach {dx dy net flip} [list 20 -30 [dict get $slot $dside] 1 -20 0 [dict get $slot gate] 0 \
+                                              20 30 [dict get $slot $sside] 1 20 0 $body 1] {
                     append out "C {lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 $flip {name=l$n lab=$net}\n"
                     incr n
                 }
