@@ -30,7 +30,7 @@ mos_tt_mismatch, 37 °C), loop below, 2026-12-24; σ over samples (÷ N), in %:
 | **3/10** | 30 µm² | **1.172** | **1.201** | **0.538** | **0.502** |
 | 2/4 | 8 µm² | 2.785 | 2.881 | 1.359 | 1.221 |
 
-The 40-seed figures equal the lead's ad hoc ones of 2026-12-24. Every size sees the same normalised
+The 40-seed figures equal those of an earlier ad hoc run the same day (not committed). Every size sees the same normalised
 draws (one n and one p pair per run), so the column orders the sizes cleanly; the absolute σ of a
 40-sample estimate still moves by about ±11 % (1/√(2N)). An ad hoc run the same day that held all
 eight pairs in one netlist (each size its own draws; not committed) gave n 3/10 σ = 1.42 %.
@@ -51,7 +51,7 @@ margin = Vds − Vdsat (PSP `vdss`); knee = out1 voltage at which I1/Iin − 1 r
 
 The drawn cell's netlist gives the k = 6 row to the last digit (same run). All k meet the 0.5 % row;
 only k = 6 keeps the unit out of triode at every corner, with the least error and no cost in knee
-(below k = 6 the unit in triode loses current faster as x drops). The lead's tt Vds 0.154 /
+(below k = 6 the unit in triode loses current faster as x drops). An earlier ad hoc run's tt Vds 0.154 /
 0.208 / 0.255 / 0.298 V agree within 1.2 mV. The library draws even k only; k = 8 was not run.
 
 ## Headroom by hand (tt, 3.3 V, operating point from `mirror_window.sp`, 2026-12-24)
