@@ -206,9 +206,16 @@ proc gastrostim::array {args} {
                   offsets [gastrostim::array::centroids $row [llength $groups]] \
                   rows [list [dict create gate bottom slots $slots]] \
                   stack {c0 0} channels [dict create c0 $tracks] ports $ports]
-    set desc [gastrostim::array::name_devices $desc]
-    gastrostim::array::draw desc
+    return [gastrostim::array::finish $desc]
+}
+
+# name the devices, draw the description, write its files; returns the cell name. Nothing is
+# written until the drawing is done.
+proc gastrostim::array::finish {desc} {
+    set desc [name_devices $desc]
+    draw desc
     gastrostim::schematic::write $desc
+    set name [dict get $desc name]
     set gastrostim::desc($name) $desc
     gastrostim::write [concat [dict get $desc kitcells] [list $name]]
     return $name
@@ -295,17 +302,7 @@ proc gastrostim::array::draw {varname} {
     set spinex0 [expr {$xlastcol + $px / 2.0 + 0.6}]
     set xright [expr {$spinex0 + [llength $spines] * $pitch + 0.4}]
     # the cell
-    if {[lsearch -exact [cellname list allcells] $name] >= 0} {
-        # a cell of this name drawn before in this session is drawn anew
-        load $name
-        box values -100000 -100000 100000 100000
-        select area
-        delete
-        select clear
-    } else {
-        cellname create $name
-        load $name
-    }
+    gastrostim::newcell $name
     # devices
     for {set r 0} {$r < [llength $rows]} {incr r} {
         set row [lindex $rows $r]

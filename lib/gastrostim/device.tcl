@@ -31,23 +31,10 @@ proc gastrostim::device::make {dev w l gate} {
     set tmp [file join [tmpdir] $cell]
     cellname filepath $cell [tmpdir]
     writeall force $cell
-    set rects {}
+    set mag [gastrostim::readmag $tmp.mag]
+    set rects [dict get $mag rects]
     set labels {}
-    set layer ""
-    # file units: 0.01 um (one lambda of the kit) times a/b of "magscale a b"
-    set u 0.01
-    set f [open $tmp.mag]
-    foreach line [split [read $f] \n] {
-        if {[regexp {^magscale (\d+) (\d+)} $line -> ma mb]} {set u [expr {0.01 * $ma / $mb}]; continue}
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            lappend rects $layer [list [expr {$a*$u}] [expr {$b*$u}] [expr {$c*$u}] [expr {$d*$u}]]
-        } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)} $line -> ll x y name]} {
-            lappend labels $name [list [expr {$x*$u}] [expr {$y*$u}]]
-        }
-    }
-    close $f
-    # the saved copy stays in the temporary folder until the call writes its files
+    foreach lab [dict get $mag labels] {lappend labels [lindex $lab 0] [lrange $lab 2 3]}
     set bx1 1e9; set by1 1e9; set bx2 -1e9; set by2 -1e9
     set dx1 1e9; set dx2 -1e9
     foreach {layer r} $rects {

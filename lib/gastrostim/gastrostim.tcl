@@ -112,3 +112,45 @@ proc gastrostim::write {cells} {
         magic::writeall force $cell
     }
 }
+
+# gastrostim::newcell NAME -- make NAME the edit cell, empty: a cell of this name drawn before in
+# this session is emptied and drawn anew.
+proc gastrostim::newcell {name} {
+    if {[lsearch -exact [magic::cellname list allcells] $name] >= 0} {
+        load $name
+        box values -100000 -100000 100000 100000
+        select area
+        delete
+        select clear
+    } else {
+        magic::cellname create $name
+        load $name
+    }
+}
+
+# gastrostim::readmag PATH -- what a saved .mag holds, in um: a dict of
+#   rects   {layer {x1 y1 x2 y2} layer {...} ...}
+#   labels  {{name layer x y index} ...}, x y the label's centre, index its port number or ""
+# File units are 0.01 um (one lambda of the kit) times a/b of the line "magscale a b".
+proc gastrostim::readmag {path} {
+    set f [open $path]
+    set lines [split [read $f] \n]
+    close $f
+    set u 0.01
+    set layer ""
+    set rects {}
+    set labels {}
+    foreach line $lines {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> ma mb]} {
+            set u [expr {0.01 * $ma / $mb}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            lappend rects $layer [list [expr {$a*$u}] [expr {$b*$u}] [expr {$c*$u}] [expr {$d*$u}]]
+        } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \S+ (\S+)} $line -> ll x1 y1 x2 y2 name]} {
+            lappend labels [list $name $ll [expr {($x1 + $x2) / 2.0 * $u}] [expr {($y1 + $y2) / 2.0 * $u}] ""]
+        } elseif {[regexp {^port (\d+)} $line -> index] && [llength $labels]} {
+            lset labels end 4 $index
+        }
+    }
+    return [dict create rects $rects labels $labels]
+}

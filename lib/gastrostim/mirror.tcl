@@ -55,12 +55,7 @@ proc gastrostim::mirror {args} {
     }
     set name [gastrostim::newname $cmd mirror $name]
     set desc [gastrostim::mirror::cascode_desc $name $dev $w $l $wc $lc $ratio $dummies $pattern $bias]
-    set desc [gastrostim::array::name_devices $desc]
-    gastrostim::array::draw desc
-    gastrostim::schematic::write $desc
-    set gastrostim::desc($name) $desc
-    gastrostim::write [concat [dict get $desc kitcells] [list $name]]
-    return $name
+    return [gastrostim::array::finish $desc]
 }
 
 # the description of a wide-swing cascode mirror

@@ -48,22 +48,10 @@ proc gastrostim::ringcell::from_disk {cell} {
     load $cell
     select top cell
     set b [box values]
-    set f [open $path]
-    set lines [split [read $f] \n]
-    close $f
-    set u 0.01
     set found {}
-    set last ""
-    foreach line $lines {
-        if {[regexp {^magscale (\d+) (\d+)} $line -> ma mb]} {set u [expr {0.01 * $ma / $mb}]}
-        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \S+ (\S+)} $line -> layer x1 y1 x2 y2 name]} {
-            set last [list $name [gastrostim::snap [expr {($x1 + $x2) / 2.0 * $u}]] [gastrostim::snap [expr {($y1 + $y2) / 2.0 * $u}]] $layer]
-        } elseif {$last ne "" && [regexp {^port (\d+)} $line -> index]} {
-            lappend found [list $index {*}$last]
-            set last ""
-        } else {
-            set last ""
-        }
+    foreach lab [dict get [gastrostim::readmag $path] labels] {
+        lassign $lab name layer x y index
+        if {$index ne ""} {lappend found [list $index $name [gastrostim::snap $x] [gastrostim::snap $y] $layer]}
     }
     set ports {}
     set portxy {}
@@ -88,16 +76,7 @@ proc gastrostim::ringcell::draw {name type around inner net space} {
     set ry1 [expr {$y1 - $space - $h}]
     set rx2 [expr {$x2 + $space + $h}]
     set ry2 [expr {$y2 + $space + $h}]
-    if {[lsearch -exact [cellname list allcells] $name] >= 0} {
-        load $name
-        box values -100000 -100000 100000 100000
-        select area
-        delete
-        select clear
-    } else {
-        cellname create $name
-        load $name
-    }
+    gastrostim::newcell $name
     box values 0 0 0 0
     getcell $around child 0 0
     identify core
