@@ -4,7 +4,7 @@ Design review: issue 4
 Issue 4 holds two cases, found by reading the plan (``architecture.md``) and the locked
 specification, with nothing simulated. Both cases held for the plan. Each
 entry below gives the case, what was run, the result, where the rule now stands and the state.
-The project's review table is ``docs/review.md`` (rows R4.1 and R4.2).
+The project's review table is ``doc/review.md`` (rows R4.1 and R4.2).
 
 R4.1 Cascode channel charge at level 8
 --------------------------------------
@@ -40,7 +40,7 @@ gates on its lines), and whole ladders of all eight levels on one Wilson, with c
   for these sizes: level 1 lags 0.54 LSB with held bias lines and 0.64 LSB with the Wilson's
   (whole ladder, 3/10 cascodes). A level-1 slice would already fail.
 
-**Where the rule stands.** ``docs/cells/adc8.md`` holds the rule:
+**Where the rule stands.** ``doc/adc8.md`` holds the rule:
 
 - cascode units have a size of their own (candidate 3/1);
 - the cascode gates are not on the Wilson's input node, or that node is held stiff;
@@ -48,7 +48,7 @@ gates on its lines), and whole ladders of all eight levels on one Wilson, with c
 - a whole-ladder ramp bench with the real bias network must show every level ≤ 0.4 LSB before
   layout.
 
-Its figures are in ``docs/study-case1-cascode-charge.md``. The library now takes the cascode unit's size
+Its figures are in ``doc/study-case1-cascode-charge.md``. The library now takes the cascode unit's size
 apart from the unit's (``gastrostim::mirror -wc WC -lc LC``, test ``cascode-size`` in
 ``tests/lib/library.test``; a 3/1 cascode n mirror on 3/10 units was drawn DRC- and LVS-clean with
 it on 2026-12-24 in a scratch run, ratio error 0.04 % at tt, ss and ff); adc8 must use it.
@@ -64,7 +64,7 @@ feeds exactly 1 µA. The 4-bit trim was sized for the converter's own spread onl
 low and a converter 6.4 % low: code 15 gives T8 = 8 × 0.90 × 0.936 × 1.14 = 7.68 µA, which is
 −0.32 LSB against ±0.25. The search also ends on code 15, outside codes 1 … 14.
 
-**Run.** A hand calculation (no converter exists), in ``docs/cells/adc8.md``. The needed
+**Run.** A hand calculation (no converter exists), in ``doc/adc8.md``. The needed
 correction is f_n = 1/((1 + δI)(1 + δc)), with δI within ±t and δc within ±7.4 % (3σ = 6.4 % plus 1 %
 corners). Codes 1 … 14 reach every f_n with the centred search's ½ step when
 f(1) − s/2 ≤ f_min and f(14) + s/2 ≥ f_max, so s ≥ (f_max − f_min)/14. The residual is
@@ -74,7 +74,7 @@ f(1) − s/2 ≤ f_min and f(14) + s/2 ≥ f_max, so s ≥ (f_max − f_min)/14.
 codes 1 … 14) allows IREF only −4.4 % … +9.5 %. For IREF ± 10 % the step must be at least 2.5 %,
 and the nominal code moves to 7, because 1/(1 − x) is further from 1 than 1/(1 + x).
 
-**Where the rule stands.** ``docs/cells/adc8.md`` states IREF = 1 µA ± 10 % at the port: the
+**Where the rule stands.** ``doc/adc8.md`` states IREF = 1 µA ± 10 % at the port: the
 tolerance the bias block must meet, assumed until the bias block states its own. For it:
 
 - step 3 % with f = 1 at code 7, giving f = 0.82 … 1.21 on codes 1 … 14;

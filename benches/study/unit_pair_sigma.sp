@@ -21,7 +21,7 @@ unit_pair_sigma -- mismatch of a 1:1 pair of unit devices at 1 uA, for the choic
 * .spiceinit holds "set num_threads=1" and "osdi <kit>/libs.tech/ngspice/osdi/psp103.osdi"):
 *   sed -e 's/^\.option seed=1$/.option seed=7/' -e 's/^\.param w_unit=2u l_unit=10u$/.param w_unit=3u l_unit=10u/' \
 *     benches/study/unit_pair_sigma.sp | ngspice -b
-* docs/cells/mirror_n_cascode.md gives the loop over sizes and seeds that computes sigma.
+* doc/cells/mirror_n_cascode.md gives the loop over sizes and seeds that computes sigma.
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt_mismatch
 .temp 37

@@ -4,7 +4,7 @@
 # Each case builds a deck from a real bench deck (benches/mirror_n_cascode.sp or
 # benches/mirror_p_cascode.sp, less its title line) under a models-free header (.param vdd=3.3,
 # .temp 37, the planted .params) with a behavioural fixture in place of the cell
-# (tests/fixtures/mirror_fixture*.sp), and runs ngspice -b on it, one thread, from a folder of its
+# (tests/cases/mirror_fixture*.sp), and runs ngspice -b on it, one thread, from a folder of its
 # own. The deck finds the control file as signoff's runs do: through sourcepath = the repo root.
 # The printed figures are checked against a hand calculation (in the comments of each case).
 #
@@ -31,8 +31,8 @@ set numdgt=10
 setcs sourcepath = ( \$sourcepath '$root' )
 EOF
 
-fixture=$root/tests/fixtures/mirror_fixture.sp
-no_out3=$root/tests/fixtures/mirror_fixture_no_out3.sp
+fixture=$root/tests/cases/mirror_fixture.sp
+no_out3=$root/tests/cases/mirror_fixture_no_out3.sp
 for f in "$fixture" "$no_out3" benches/mirror_n_cascode.sp benches/mirror_p_cascode.sp benches/measure/mirror.ctl; do
     [ -f "$f" ] || { echo "FAIL setup: $f is missing"; exit 1; }
 done

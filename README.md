@@ -18,7 +18,7 @@ locked `signoff/*.limits.toml`; what is not met or not built yet is listed in `s
 | `cells/mirrors.tcl` | the cells `mirror_n_cascode` and `mirror_p_cascode` (ratio {1 1 2 4}, one dummy, ringed) |
 | `benches/` | one ngspice deck per mirror cell; the measurement once, in `benches/measure/mirror.ctl` |
 | `signoff/mirrors.toml` | the sign-off of the mirror cells against `signoff/mirrors.limits.toml` |
-| `docs/` | cell reports, the review table, flow times |
+| `doc/` | cell reports, the review table, flow times |
 
 ## Set-up: the two commands
 

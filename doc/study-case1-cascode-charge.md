@@ -145,7 +145,7 @@ estimated for weak inversion, not simulated. The term is 0.04 LSB. Together abou
 The hand formula runs 3 … 6 % high. Part of the charge is delivered along the DC curve just
 below T_dc, where the node's output resistance is finite.
 
-## What follows for adc8 (written into `docs/cells/adc8.md`)
+## What follows for adc8 (written into `doc/adc8.md`)
 
 - Cascode units need a size of their own, apart from the ladder unit: 3/1 cuts their channel
   charge about 12×. The library takes it as `gastrostim::mirror -wc WC -lc LC`.

@@ -1,7 +1,7 @@
 # mirror_p_cascode
 
 A wide-swing (low-voltage) cascode current mirror of `sg13_hv_pmos` units, ratio {1 1 2 4}, in an
-ntap ring: the mirror image of `mirror_n_cascode` (docs/cells/mirror_n_cascode.md). It sources: the
+ntap ring: the mirror image of `mirror_n_cascode` (doc/cells/mirror_n_cascode.md). It sources: the
 input, the bias and the outputs all push current out. The ring cell holds `mirror_p_cascode_core`;
 both are drawn by `cells/mirrors.tcl` (`make views`), topology in `lib/gastrostim/mirror.tcl`.
 
@@ -73,7 +73,7 @@ circuit's, not the seeds': the cell runs both units at one Vsd (0.515 V) behind 
 its copy at 1.65 V against a diode at 1.15 V. Not studied further.
 
 ## How to rerun
-The loops in docs/cells/mirror_n_cascode.md ("How to rerun") run both cells: `mirror_window.sp`
+The loops in doc/cells/mirror_n_cascode.md ("How to rerun") run both cells: `mirror_window.sp`
 prints the p figures as `p_*`.
 
 Not run: sf and fs corners, other temperatures and VDD = 3.6 V, a p bias-stack study, the window on

@@ -3,7 +3,7 @@
 **adc8 is not built yet.** No cell, schematic, layout or bench of it exists in this repository
 (`benches/study/case1_level8_lag.sp` is a schematic study of its ladder, not adc8).
 This page says how its parts must be built: the plan (`architecture.md` §1–§4) with the rules
-that issue 4's two cases added (review rows R4.1 and R4.2 in `docs/review.md`). Where this page
+that issue 4's two cases added (review rows R4.1 and R4.2 in `doc/review.md`). Where this page
 and the plan differ, this page carries the later rule; the plan's own text is not changed here.
 
 ## Ports
@@ -105,7 +105,7 @@ For level k on a ramp of slope s = 0.9 µA/µs:
 - The bias-line term: the shift of Iu while x and p are kicked. It must be measured; it is not
   computed here.
 
-Figures of the case 1 study (tt, 37 °C, schematic; `docs/study-case1-cascode-charge.md`):
+Figures of the case 1 study (tt, 37 °C, schematic; `doc/study-case1-cascode-charge.md`):
 - ΔQ_ch = 94 fC a unit for W/L = 3/10 and 7.6 fC for 3/1.
 - C_node · ΔV_node = 36 fC, with 27 fF of fixed capacitance at the node.
 - So Q_8 = 0.80 pC, a lag of 1.20 LSB by hand (1.16 simulated), for 3/10, and Q_8 = 0.11 pC,
@@ -133,6 +133,6 @@ the design, through the cascode size, the node's swing and the p copy's drain.
   The saw and supply benches run at both ends at tt. In the project's own configuration these
   are rows with `at = {iref = ["0.9u", "1.1u"]}` (the deck's IREF source reads `{iref}`). They
   can be written when adc8 and its benches exist, and until then the case stands on the pending
-  list. They add about 2 × (5 + 40) DC runs to a sign-off; count them in `docs/flow-times.md`.
+  list. They add about 2 × (5 + 40) DC runs to a sign-off; count them in `doc/flow-times.md`.
 - **Trim DAC bench:** its step and monotonicity at tt and in Monte Carlo (DR7), with the worst
   step against ±¼ step.
