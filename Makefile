@@ -1,11 +1,3 @@
-# gastrostim -- views, sign-off, benches and tests (architecture §7).
-#   make views                 every cell of every block into build/views (.mag, .sch, .sym, .spice)
-#   make signoff BLOCK=b       signoff run signoff/b.toml (the full sign-off; minutes)
-#   make sim BLOCK=b BENCH=x [CORNER=c]   one bench at one corner, for design work
-#   make gds BLOCK=b           GDS of the block's cells from the freshly built .mag, into build/gds
-#   make test                  the project's own tests; last line "N passed, N failed"
-# Not built yet (each stops with a line that says so and fails): mc, cace, lvs-kit, ringcheck, datasheet.
-
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
@@ -16,11 +8,10 @@ BUILD := build
 VIEWS := $(BUILD)/views
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-# xschem wants $HOME/.xschem; a private HOME keeps runs apart from the user's and works with none
+# xschem needs $HOME/.xschem; a HOME of our own works where there is none
 XHOME := $(abspath $(BUILD))/xschem-home
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-# the cell scripts, one per block
-CELL_SCRIPTS := cells/mirrors.tcl
+CELL_SCRIPTS := cells/mirrors.tcl cells/bounds.tcl
 
 .PHONY: views gds signoff sim test mc cace lvs-kit ringcheck datasheet clean
 

@@ -1,6 +1,4 @@
-# Runs one Tcl script in batch Magic and exits non-zero if it stops with an error (Magic itself
-# exits 0 after a script error). The script is named by $env(GASTROSTIM_SCRIPT). Used by make:
-#   GASTROSTIM_SCRIPT=cells/mirrors.tcl magic -dnull -noconsole -rcfile RC cells/batch.tcl
+# Magic exits 0 after a script error, so the script runs under catch and the exit code is set here.
 if {![info exists ::env(GASTROSTIM_SCRIPT)] || ![file exists $::env(GASTROSTIM_SCRIPT)]} {
     puts stderr "batch.tcl: GASTROSTIM_SCRIPT names no script"
     exit 2

@@ -1,7 +1,5 @@
-# Writes the GDS of a block's top cells from the freshly built .mag in build/views (make gds BLOCK=b).
-# Environment: GASTROSTIM_VIEWS (the .mag folder), GASTROSTIM_GDS (where to write), GASTROSTIM_BLOCK.
 set cells {
-    mirrors {mirror_n_cascode mirror_p_cascode}
+    mirrors {mirror_n_cascode mirror_p_cascode bounds_n_least bounds_p_least bounds_n_greatest bounds_p_greatest}
 }
 set block $::env(GASTROSTIM_BLOCK)
 if {![dict exists $cells $block]} {

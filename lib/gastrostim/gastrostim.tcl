@@ -1,25 +1,14 @@
-# gastrostim -- the package: options, output folder, cell naming, the registry of descriptions.
-#
-# Every drawing call (array, mirror, ring, adc8) first builds a plain Tcl dict, the cell's
-# description (devices with their nets, the placement grid, the ports); the layout writer draws
-# it in Magic and the schematic writer writes it as xschem .sch and .sym. Nothing is written to
-# the output folder until the description is complete and drawn; a bad option, value or unknown
-# cell stops the call with one line that names it and writes nothing.
-#
-# Output folder: `gastrostim::output DIR` sets it; by default $env(GASTROSTIM_VIEWS) or
-# ./build/views. Names: -name NAME sets a cell's name; without it a counter per kind gives
-# mirror0, array0, ring0 ... (for interactive use; the project's own cells always pass -name).
-
 namespace eval gastrostim {
     variable outdir ""
     variable count
     array set count {}
-    variable desc              ;# cell name -> description dict, for cells drawn in this session
+    variable desc              ;# cell name -> description, for cells drawn in this session
     array set desc {}
-    variable um 0.005          ;# the drawing grid (Magic internal unit with the kit's rc), in um
+    variable um 0.005          ;# drawing grid in um (Magic's internal unit under the kit's rc)
 }
 
-# gastrostim::output ?DIR? -- set or return the output folder.
+# OUTPUT FOLDER
+
 proc gastrostim::output {{dir ""}} {
     variable outdir
     if {$dir ne ""} {
@@ -34,32 +23,38 @@ proc gastrostim::output {{dir ""}} {
     return $outdir
 }
 
-# gastrostim::fail CMD TEXT -- stop a call with one line naming the command and what is wrong.
+# OPTIONS AND VALUES
+
 proc gastrostim::fail {cmd text} {
     return -code error -errorcode GASTROSTIM "$cmd: $text"
 }
 
-# gastrostim::options CMD SPEC ARGS -- parse "-key value" pairs.
-# SPEC is a dict: option name (without the dash) -> default value. Returns the dict of values.
-# An unknown option, or an option without its value, stops the call.
-proc gastrostim::options {cmd spec arglist} {
+# SPEC maps each option (without its dash) to its default; FLAGS are options that take no
+# value and read 1 when given
+proc gastrostim::options {cmd spec arglist {flags {}}} {
     set values $spec
+    foreach flag $flags {dict set values $flag 0}
     set n [llength $arglist]
     for {set i 0} {$i < $n} {incr i} {
         set key [lindex $arglist $i]
-        if {![string match -* $key] || ![dict exists $spec [string range $key 1 end]]} {
-            fail $cmd "unknown option '$key' (options: [join [lmap k [dict keys $spec] {string cat - $k}] { }])"
+        set option [string range $key 1 end]
+        if {[string match -* $key] && $option in $flags} {
+            dict set values $option 1
+            continue
+        }
+        if {![string match -* $key] || ![dict exists $spec $option]} {
+            set known [concat [dict keys $spec] $flags]
+            fail $cmd "unknown option '$key' (options: [join [lmap k $known {string cat - $k}] { }])"
         }
         if {$i + 1 >= $n} {
             fail $cmd "option $key needs a value"
         }
         incr i
-        dict set values [string range $key 1 end] [lindex $arglist $i]
+        dict set values $option [lindex $arglist $i]
     }
     return $values
 }
 
-# gastrostim::choice CMD OPTION VALUE CHOICES -- the value must be one of CHOICES.
 proc gastrostim::choice {cmd option value choices} {
     if {$value ni $choices} {
         fail $cmd "-$option must be one of [join $choices {, }], not '$value'"
@@ -67,7 +62,7 @@ proc gastrostim::choice {cmd option value choices} {
     return $value
 }
 
-# gastrostim::number CMD OPTION VALUE MIN ?INTEGER? -- a number greater than MIN (a size in um).
+# a number above MIN, or with INTEGER a whole number of at least MIN
 proc gastrostim::number {cmd option value min {integer 0}} {
     if {$integer} {
         if {![string is integer -strict $value] || $value < $min} {
@@ -79,12 +74,26 @@ proc gastrostim::number {cmd option value min {integer 0}} {
     return $value
 }
 
-# gastrostim::newname CMD KIND NAME -- the name given, or the next counter name of KIND.
-proc gastrostim::newname {cmd kind name} {
+# NAMES
+
+# where a cell of this name already stands: "session", "folder" or ""
+proc gastrostim::taken {name} {
+    variable desc
+    if {[info exists desc($name)]} {return session}
+    if {[file exists [file join [output] $name.mag]]} {return folder}
+    return ""
+}
+
+proc gastrostim::newname {cmd kind name {replace 0}} {
     variable count
     if {$name ne ""} {
         if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
             fail $cmd "-name must be letters, digits and _, starting with a letter, not '$name'"
+        }
+        set where [taken $name]
+        if {$where ne "" && !$replace} {
+            set place [expr {$where eq "session" ? "in this session" : "in [output]"}]
+            fail $cmd "a cell '$name' is already drawn $place; give -replace to draw it anew"
         }
         return $name
     }
@@ -92,18 +101,55 @@ proc gastrostim::newname {cmd kind name} {
     while {1} {
         set candidate $kind$count($kind)
         incr count($kind)
-        if {![info exists gastrostim::desc($candidate)]} {return $candidate}
+        if {[taken $candidate] eq ""} {return $candidate}
     }
 }
 
-# gastrostim::snap V -- a length in um on the drawing grid.
+# cells of the session and of the output folder that place NAME
+proc gastrostim::holders {name} {
+    variable desc
+    set found {}
+    foreach cell [::array names desc] {
+        if {![dict exists $desc($cell) instances]} continue
+        foreach inst [dict get $desc($cell) instances] {
+            if {[lindex $inst 1] eq $name && $cell ni $found} {lappend found $cell}
+        }
+    }
+    foreach path [glob -nocomplain -directory [output] *.mag] {
+        set cell [file rootname [file tail $path]]
+        if {$cell eq $name || $cell in $found} continue
+        if {$name in [dict get [readmag $path] uses]} {lappend found $cell}
+    }
+    return [lsort $found]
+}
+
+# a cell drawn anew under its old name: say which cells hold it, and drop the kit device
+# cells that no cell of the output folder places any more
+proc gastrostim::replaced {cmd name} {
+    set held [holders $name]
+    if {[llength $held]} {
+        puts "$cmd: $name drawn anew; [join $held {, }] [expr {[llength $held] > 1 ? "hold" : "holds"}] it and must be drawn again"
+    }
+    set used {}
+    set kitcells {}
+    foreach path [glob -nocomplain -directory [output] *.mag] {
+        set cell [file rootname [file tail $path]]
+        if {[gastrostim::device::kitcell $cell]} {lappend kitcells $cell}
+        lappend used {*}[dict get [readmag $path] uses]
+    }
+    foreach cell $kitcells {
+        if {$cell ni $used} {file delete [file join [output] $cell.mag]}
+    }
+}
+
+# GRID AND FILES
+
 proc gastrostim::snap {v} {
     variable um
     return [format %.3f [expr {round($v / $um) * $um}]]
 }
 
-# gastrostim::write CELLS -- save the Magic cells and the description's schematic views into the
-# output folder. Called last by every drawing call, so that a call that stops writes nothing.
+# save CELLS into the output folder; every call writes last, so a call that stops writes nothing
 proc gastrostim::write {cells} {
     set dir [output]
     file mkdir $dir
@@ -113,8 +159,7 @@ proc gastrostim::write {cells} {
     }
 }
 
-# gastrostim::newcell NAME -- make NAME the edit cell, empty: a cell of this name drawn before in
-# this session is emptied and drawn anew.
+# NAME as the edit cell, empty
 proc gastrostim::newcell {name} {
     if {[lsearch -exact [magic::cellname list allcells] $name] >= 0} {
         load $name
@@ -128,10 +173,10 @@ proc gastrostim::newcell {name} {
     }
 }
 
-# gastrostim::readmag PATH -- what a saved .mag holds, in um: a dict of
-#   rects   {layer {x1 y1 x2 y2} layer {...} ...}
-#   labels  {{name layer x y index} ...}, x y the label's centre, index its port number or ""
-# File units are 0.01 um (one lambda of the kit) times a/b of the line "magscale a b".
+# a saved .mag in um: rects {layer {x1 y1 x2 y2} ...}, labels {{name layer x y index} ...}
+# with x y the label's centre and index its port number or "", uses {cell ...} and
+# placements {{cell {a b c d e f}} ...}, the transform of each use.
+# File units are 0.01 um (one lambda of the kit) times a/b of "magscale a b".
 proc gastrostim::readmag {path} {
     set f [open $path]
     set lines [split [read $f] \n]
@@ -140,6 +185,8 @@ proc gastrostim::readmag {path} {
     set layer ""
     set rects {}
     set labels {}
+    set uses {}
+    set placements {}
     foreach line $lines {
         if {[regexp {^magscale (\d+) (\d+)} $line -> ma mb]} {
             set u [expr {0.01 * $ma / $mb}]
@@ -150,7 +197,12 @@ proc gastrostim::readmag {path} {
             lappend labels [list $name $ll [expr {($x1 + $x2) / 2.0 * $u}] [expr {($y1 + $y2) / 2.0 * $u}] ""]
         } elseif {[regexp {^port (\d+)} $line -> index] && [llength $labels]} {
             lset labels end 4 $index
+        } elseif {[regexp {^use (\S+)} $line -> cell]} {
+            if {$cell ni $uses} {lappend uses $cell}
+            lappend placements [list $cell {}]
+        } elseif {[regexp {^transform (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d e f] && [llength $placements]} {
+            lset placements end 1 [list $a $b [expr {$c*$u}] $d $e [expr {$f*$u}]]
         }
     }
-    return [dict create rects $rects labels $labels]
+    return [dict create rects $rects labels $labels uses $uses placements $placements]
 }

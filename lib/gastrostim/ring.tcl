@@ -1,29 +1,20 @@
-# ring -- a closed tap ring around a cell.
-#
-#   gastrostim::ring -type ptap|ntap -around CELL ?-net NET? ?-space S? ?-name NAME?
-# writes a new cell holding CELL and a closed ring of thick-oxide tap diffusion (hvpsd for ptap,
-# hvnsd in an n-well for ntap) with contacts and Metal1 all round, S um (default 1.5) outside
-# CELL's bounding box. The ring is the net NET (default vss for ptap, vdd for ntap); where CELL has
-# a port of that name, a Metal3 strap joins it to the ring. The new cell carries CELL's ports at the
-# same places (and NET as a last port if CELL has none of that name). Returns the cell name.
-# CELL must be a cell drawn in this session or a .mag in the output folder.
-
 namespace eval gastrostim::ringcell {
     variable diff 0.36      ;# tap diffusion width
-    variable cont 0.16      ;# contact strip width (the kit's contact size)
+    variable cont 0.16      ;# contact strip width, the kit's contact size
     variable m1 0.26        ;# Metal1 width over the contacts
 }
 
 proc gastrostim::ring {args} {
     set cmd gastrostim::ring
-    set o [gastrostim::options $cmd {type "" around "" net "" space 1.5 name ""} $args]
+    set o [gastrostim::options $cmd {type "" around "" net "" space 1.5 name ""} $args {replace}]
     dict with o {}
     gastrostim::choice $cmd type $type {ptap ntap}
     if {$around eq ""} {gastrostim::fail $cmd "-around is needed"}
     gastrostim::number $cmd space $space 0
     if {$net eq ""} {set net [expr {$type eq "ptap" ? "vss" : "vdd"}]}
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {gastrostim::fail $cmd "-net must be a net name, not '$net'"}
-    # the cell inside: drawn in this session, or on disk in the output folder
+
+    # the cell inside, drawn in this session or read from the output folder
     if {[info exists gastrostim::desc($around)]} {
         set inner $gastrostim::desc($around)
     } elseif {[file exists [file join [gastrostim::output] $around.mag]]} {
@@ -31,17 +22,22 @@ proc gastrostim::ring {args} {
     } else {
         gastrostim::fail $cmd "no cell '$around' (not drawn in this session, not in [gastrostim::output])"
     }
-    set name [gastrostim::newname $cmd ring $name]
     if {$name eq $around} {gastrostim::fail $cmd "-name must differ from -around"}
+    set devices [gastrostim::ringcell::devices $cmd $around]
+    gastrostim::ringcell::body $cmd $type $around $devices
+    gastrostim::ringcell::latchup $cmd $type $around $devices [dict get $inner box] $space
+    set name [gastrostim::newname $cmd ring $name $replace]
+
+    set anew [expr {$replace && [gastrostim::taken $name] ne ""}]
     set desc [gastrostim::ringcell::draw $name $type $around $inner $net $space]
     gastrostim::schematic::write $desc
     set gastrostim::desc($name) $desc
     gastrostim::write [list $name]
+    if {$anew} {gastrostim::replaced $cmd $name}
     return $name
 }
 
-# what the ring needs of a cell read from disk: its box, and its ports with their places, from the
-# port labels of its .mag (a label line "rlabel LAYER x1 y1 x2 y2 ... NAME" followed by "port N ...")
+# box and ports of a cell in the output folder, from its port labels
 proc gastrostim::ringcell::from_disk {cell} {
     set path [file join [gastrostim::output] $cell.mag]
     addpath [gastrostim::output]
@@ -65,12 +61,109 @@ proc gastrostim::ringcell::from_disk {cell} {
     return [dict create box $b ports $ports portxy $portxy]
 }
 
+# DEVICES INSIDE
+# every kit device under CELL as {dev x1 y1 x2 y2}, its diffusion in CELL's um, read from the
+# saved cells of the output folder
+proc gastrostim::ringcell::devices {cmd cell {transform {1 0 0 0 1 0}}} {
+    set path [file join [gastrostim::output] $cell.mag]
+    if {![file readable $path]} {gastrostim::fail $cmd "no saved cell $cell in [gastrostim::output]"}
+    set mag [gastrostim::readmag $path]
+    set out {}
+    foreach use [dict get $mag placements] {
+        lassign $use child t
+        set inner [compose $transform $t]
+        if {[gastrostim::device::kitcell $child]} {
+            set cpath [file join [gastrostim::output] $child.mag]
+            if {![file readable $cpath]} {gastrostim::fail $cmd "no saved cell $child in [gastrostim::output]"}
+            set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+            foreach {layer r} [dict get [gastrostim::readmag $cpath] rects] {
+                if {![string match *diff* $layer]} continue
+                lassign [apply_to $inner [lindex $r 0] [lindex $r 1]] ax ay
+                lassign [apply_to $inner [lindex $r 2] [lindex $r 3]] bx by
+                set x1 [expr {min($x1, $ax, $bx)}]; set x2 [expr {max($x2, $ax, $bx)}]
+                set y1 [expr {min($y1, $ay, $by)}]; set y2 [expr {max($y2, $ay, $by)}]
+            }
+            regexp {^(sg13_hv_[np]mos)_} $child -> dev
+            lappend out [list $dev $x1 $y1 $x2 $y2]
+        } else {
+            lappend out {*}[devices $cmd $child $inner]
+        }
+    }
+    return $out
+}
+
+# Magic's "transform a b c d e f": x' = a x + b y + c, y' = d x + e y + f
+proc gastrostim::ringcell::apply_to {t x y} {
+    lassign $t a b c d e f
+    return [list [expr {$a * $x + $b * $y + $c}] [expr {$d * $x + $e * $y + $f}]]
+}
+
+proc gastrostim::ringcell::compose {outer inner} {
+    lassign $outer a b c d e f
+    lassign $inner p q r s t u
+    return [list [expr {$a*$p + $b*$s}] [expr {$a*$q + $b*$t}] [expr {$a*$r + $b*$u + $c}] \
+                 [expr {$d*$p + $e*$s}] [expr {$d*$q + $e*$t}] [expr {$d*$r + $e*$u + $f}]]
+}
+
+# a ptap ring ties the substrate under nmos units, an ntap ring the n-well of pmos units
+proc gastrostim::ringcell::body {cmd type around devices} {
+    set kinds [lsort -unique [lmap d $devices {lindex $d 0}]]
+    if {![llength $kinds]} {gastrostim::fail $cmd "$around holds no kit device to tie"}
+    if {[llength $kinds] > 1} {
+        gastrostim::fail $cmd "$around holds both sg13_hv_nmos and sg13_hv_pmos; one ring ties one body"
+    }
+    set want [expr {$kinds eq "sg13_hv_nmos" ? "ptap" : "ntap"}]
+    if {$type ne $want} {
+        gastrostim::fail $cmd "-type $type cannot tie the body of the $kinds units in $around; they need -type $want"
+    }
+}
+
+# The ring is the only tie, so every device must lie within the kit's latch-up distance of it:
+# any part of a pmos diffusion within LU.a of the ntap ring, some part of an nmos diffusion
+# within LU.b of the ptap ring.
+proc gastrostim::ringcell::latchup {cmd type around devices box space} {
+    variable diff
+    set dev [lindex $devices 0 0]
+    set lim [gastrostim::device::limits $cmd $dev]
+    lassign $box x1 y1 x2 y2
+    set ix1 [expr {$x1 - $space}]; set iy1 [expr {$y1 - $space}]
+    set ix2 [expr {$x2 + $space}]; set iy2 [expr {$y2 + $space}]
+    set worst 0.0
+    foreach d $devices {
+        lassign $d - a b c e
+        if {$type eq "ntap"} {
+            set depth [expr {min([deepest $a $c $ix1 $ix2], [deepest $b $e $iy1 $iy2])}]
+        } else {
+            set depth [expr {min([nearest $a $c $ix1 $ix2], [nearest $b $e $iy1 $iy2])}]
+        }
+        set worst [expr {max($worst, $depth)}]
+    }
+    set limit [dict get $lim [expr {$type eq "ntap" ? "latchup_pmos" : "latchup_nmos"}]]
+    if {$worst > $limit + 1e-9} {
+        set rule [expr {$type eq "ntap" ? "LU.a" : "LU.b"}]
+        gastrostim::fail $cmd "a device of $around lies [format %.2f $worst] um inside the ring, past the kit's $limit um to a tie ($rule)"
+    }
+}
+
+# farthest and nearest distance to the sides lo, hi over the span a..b
+proc gastrostim::ringcell::deepest {a b lo hi} {
+    set mid [expr {($lo + $hi) / 2.0}]
+    set x [expr {min(max($mid, $a), $b)}]
+    return [expr {min($x - $lo, $hi - $x)}]
+}
+
+proc gastrostim::ringcell::nearest {a b lo hi} {
+    return [expr {min(min($a - $lo, $hi - $a), min($b - $lo, $hi - $b))}]
+}
+
+# DRAWING
 proc gastrostim::ringcell::draw {name type around inner net space} {
     variable diff
     variable cont
     variable m1
     lassign [dict get $inner box] x1 y1 x2 y2
-    # ring centre line
+
+    # centre line
     set h [expr {$diff / 2.0}]
     set rx1 [expr {$x1 - $space - $h}]
     set ry1 [expr {$y1 - $space - $h}]
@@ -86,17 +179,18 @@ proc gastrostim::ringcell::draw {name type around inner net space} {
         set dl hvnsd; set cl hvnsc
         gastrostim::route::rect nwell [expr {$rx1 - $h - 1.0}] [expr {$ry1 - $h - 1.0}] [expr {$rx2 + $h + 1.0}] [expr {$ry2 + $h + 1.0}]
     }
+
+    # Each side runs past the others' centre lines by its own half width, which fills the
+    # corners and keeps the diffusion's enclosure of the contacts there.
     foreach {w layer} [list $diff $dl $m1 metal1 $cont $cl] {
         set g [expr {$w / 2.0}]
-        # bottom, top, left, right; each side runs past the centre line of the others by its own
-        # half width, so the corners are filled, the loop is closed, and the diffusion encloses
-        # the contacts at the corners as along the sides
         gastrostim::route::rect $layer [expr {$rx1 - $g}] [expr {$ry1 - $g}] [expr {$rx2 + $g}] [expr {$ry1 + $g}]
         gastrostim::route::rect $layer [expr {$rx1 - $g}] [expr {$ry2 - $g}] [expr {$rx2 + $g}] [expr {$ry2 + $g}]
         gastrostim::route::rect $layer [expr {$rx1 - $g}] [expr {$ry1 - $g}] [expr {$rx1 + $g}] [expr {$ry2 + $g}]
         gastrostim::route::rect $layer [expr {$rx2 - $g}] [expr {$ry1 - $g}] [expr {$rx2 + $g}] [expr {$ry2 + $g}]
     }
-    # ports of the inner cell, at the same places; the ring's net joined to its port by a strap
+
+    # ports in place; the ring's net strapped to its port
     set ports [dict get $inner ports]
     set portxy [dict get $inner portxy]
     set index 1
@@ -108,7 +202,7 @@ proc gastrostim::ringcell::draw {name type around inner net space} {
             gastrostim::route::portlabel $layer $p $px $py $index
             dict set newxy $p [list $px $py $layer]
             if {$p eq $net && $layer eq "metal3"} {
-                # Metal3 to the right side of the ring, Via2 there, Metal2 down 0.5 um, Via1 onto the ring
+                # Metal3 to the right side, Via2, Metal2 down 0.5 um, Via1 onto the ring
                 gastrostim::route::hwire metal3 $py $px [expr {$rx2 + 0.15}]
                 gastrostim::route::via via2 $rx2 $py
                 gastrostim::route::vwire metal2 $rx2 [expr {$py + 0.15}] [expr {$py - 0.65}]
@@ -124,9 +218,11 @@ proc gastrostim::ringcell::draw {name type around inner net space} {
         dict set newxy $net [list [gastrostim::snap $rx1] [gastrostim::snap $py] metal1]
     }
     select clear
+
     set pins [dict get $inner ports]
-    set box [list [gastrostim::snap [expr {$rx1 - $h - ($type eq "ntap" ? 1.0 : 0)}]] [gastrostim::snap [expr {$ry1 - $h - ($type eq "ntap" ? 1.0 : 0)}]] \
-                 [gastrostim::snap [expr {$rx2 + $h + ($type eq "ntap" ? 1.0 : 0)}]] [gastrostim::snap [expr {$ry2 + $h + ($type eq "ntap" ? 1.0 : 0)}]]]
+    set well [expr {$type eq "ntap" ? 1.0 : 0}]
+    set box [list [gastrostim::snap [expr {$rx1 - $h - $well}]] [gastrostim::snap [expr {$ry1 - $h - $well}]] \
+                 [gastrostim::snap [expr {$rx2 + $h + $well}]] [gastrostim::snap [expr {$ry2 + $h + $well}]]]
     return [dict create name $name kind ring type $type around $around net $net \
                 ring [list [gastrostim::snap $rx1] [gastrostim::snap $ry1] [gastrostim::snap $rx2] [gastrostim::snap $ry2]] \
                 width $diff box $box ports $ports portxy $newxy \

@@ -1,8 +1,3 @@
-# schematic -- the xschem views of a description: CELL.sch (every unit device as the kit's
-# sg13g2_pr symbol, nets by label, placed on the layout's grid) and CELL.sym (a box with the
-# ports in the description's order). The Makefile netlists CELL.sch into CELL.spice with xschem;
-# that netlist is the schematic that LVS holds the layout to.
-
 namespace eval gastrostim::schematic {
     variable header "v {xschem version=3.4.7 file_version=1.2}"
 }
@@ -32,7 +27,7 @@ proc gastrostim::schematic::sch_text {desc} {
     }
     set n 1
     if {[dict exists $desc instances]} {
-        # a cell made of other cells (the ringed cell): one instance each
+        # cells of cells
         set x 200
         foreach inst [dict get $desc instances] {
             lassign $inst iname cell pins nets
@@ -44,7 +39,7 @@ proc gastrostim::schematic::sch_text {desc} {
                 incr py
             }
         }
-        # the symbol's pins are at x-150 (see sym_text), so labels sit on them
+        # labels sit on the symbol's pins at x - 150
         return $out
     }
     set sym [dict get $desc dev]
@@ -59,8 +54,7 @@ proc gastrostim::schematic::sch_text {desc} {
                 set x [expr {200 + $col * 160}]
                 set y [expr {600 - $r * 160}]
                 append out "C {sg13g2_pr/$sym.sym} $x $y 0 0 {name=[dict get $slot name]\nl=${l}u\nw=${w}u\nng=1\nm=1\nmodel=$sym\nspiceprefix=X\n}\n"
-                # the drain is the left strip unless the slot names the right one (the kit's
-                # device is symmetric, and LVS takes either order)
+                # drain on the left strip unless the slot names the right
                 set dside [expr {[dict exists $slot drain] ? [dict get $slot drain] : "left"}]
                 set sside [expr {$dside eq "left" ? "right" : "left"}]
                 foreach {dx dy net flip} [list 20 -30 [dict get $slot $dside] 1 -20 0 [dict get $slot gate] 0 \

@@ -1,4 +1,3 @@
-# The library's tests: sources every *.test here with tcltest, verbose on passes and failures.
 package require tcltest
 ::tcltest::configure -verbose {pass error} -testdir [file dirname [file normalize [info script]]] -tmpdir $::env(GASTROSTIM_TESTDIR)
 foreach t [lsort [glob -directory [file dirname [file normalize [info script]]] *.test]] {

@@ -1,8 +1,4 @@
 #!/bin/bash
-# The README's three calls typed into Magic with a real display (Xvfb, the XR graphics) and a
-# console on standard input, as a designer types them; then the same calls in batch Magic
-# (-dnull). Both must return mirror0, array0, ring0 and write the same cells with the same geometry.
-# Needs xvfb-run (Debian's xvfb, which .ci/run installs); without it the case fails.
 set -u
 cd "$(dirname "$0")/../.." || exit 2
 : "${PDK_ROOT:=/opt/pdk}"
@@ -12,7 +8,8 @@ if ! command -v xvfb-run >/dev/null 2>&1; then
 fi
 work=$(mktemp -d "${TMPDIR:-/tmp}/gastrostim-ia.XXXXXX")
 trap 'rm -rf "$work"' EXIT
-calls() {  # $1 = output folder
+# README calls into folder $1
+calls() {
   cat <<EOT
 lappend auto_path $PWD/lib
 package require gastrostim
@@ -29,6 +26,14 @@ TMPDIR=$work timeout 300 xvfb-run -a magic -noconsole -d XR -rcfile "$rc" < "$wo
 TMPDIR=$work GASTROSTIM_SCRIPT=$work/batch.tcl timeout 300 magic -dnull -noconsole -rcfile "$rc" cells/batch.tcl < /dev/null > "$work/batch.log" 2>&1
 geometry() { grep -v '^timestamp ' "$1" | awk '/^<< /{skip = ($2 == "checkpaint")} !skip'; }
 for mode in ia batch; do
+  for noise in "Box tool must be present" "out-of-date timestamp"; do
+    if grep -q "$noise" "$work/$mode.log"; then
+      echo "FAIL lib:readme-calls-$mode: Magic printed '$noise'"; exit 1
+    fi
+  done
+  if ls -d "$work"/gastrostim-* >/dev/null 2>&1; then
+    echo "FAIL lib:readme-calls-$mode: a gastrostim-PID folder was left in TMPDIR"; exit 1
+  fi
   names=$(grep '^NAME ' "$work/$mode.log" | cut -d' ' -f2 | tr '\n' ' ')
   if [ "$names" != "mirror0 array0 ring0 " ]; then
     echo "FAIL lib:readme-calls-$mode: the calls returned '$names', not 'mirror0 array0 ring0'"; tail -5 "$work/$mode.log"; exit 1

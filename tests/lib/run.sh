@@ -1,7 +1,4 @@
 #!/bin/bash
-# Runs the library's tcltest suite in batch Magic with the kit's rc file and prints one line per
-# test: PASS name / FAIL name: what it saw / MISS name: reason (a known miss listed in
-# tests/lib/misses.txt). Exit 0 if none failed.
 set -u
 cd "$(dirname "$0")/../.." || exit 2
 : "${PDK_ROOT:=/opt/pdk}"

@@ -1,0 +1,16 @@
+lappend auto_path [file normalize [file join [file dirname [info script]] .. lib]]
+package require gastrostim
+
+# least routable unit, 0.44 x 0.64 um
+gastrostim::mirror -style cascode -dev sg13_hv_nmos -w 0.44 -l 0.64 -ratio {1 1 2 4} -dummies 1 -name bounds_n_least_core
+gastrostim::ring -type ptap -around bounds_n_least_core -name bounds_n_least
+gastrostim::mirror -style cascode -dev sg13_hv_pmos -w 0.44 -l 0.64 -ratio {1 1 2 4} -dummies 1 -name bounds_p_least_core
+gastrostim::ring -type ntap -around bounds_p_least_core -name bounds_p_least
+
+# the kit's greatest unit, 10 x 10 um
+gastrostim::mirror -style cascode -dev sg13_hv_nmos -w 10 -l 10 -ratio {1 1 2 4} -dummies 1 -name bounds_n_greatest_core
+gastrostim::ring -type ptap -around bounds_n_greatest_core -name bounds_n_greatest
+
+# a pmos array of these units is tied by its ring only when it stays two rows high
+gastrostim::mirror -style cascode -dev sg13_hv_pmos -w 10 -l 10 -ratio {1 1} -dummies 0 -name bounds_p_greatest_core
+gastrostim::ring -type ntap -around bounds_p_greatest_core -name bounds_p_greatest

@@ -1,38 +1,39 @@
 # gastrostim
 
 A Tcl layout library for current-mode analog blocks on IHP SG13G2 (3.3 V, thick-oxide
-`sg13_hv_nmos` / `sg13_hv_pmos`), and the blocks drawn with it, for the recording path of a gastric
-pacing implant on one die. It is for circuit designers who draw, simulate and sign off their own
-blocks: each call places ratioed common-centroid arrays of unit devices with dummies and tap rings,
-and writes a Magic cell together with its xschem schematic and symbol, so that LVS holds the drawing
-to the same description that the schematic shows.
+`sg13_hv_nmos` and `sg13_hv_pmos`), and the blocks drawn with it, for the recording path of a
+gastric pacing implant on one die. Each call places ratioed common-centroid arrays of unit devices
+with dummies and tap rings, and writes a Magic cell together with its xschem schematic and symbol,
+so that LVS holds the drawing to the same description that the schematic shows.
 
-The plan is `../shared/architecture.md` (not part of this repository); the specification is the
-locked `signoff/*.limits.toml`; what is not met or not built yet is listed in `signoff/pending`.
-
-## What is here
-
-| part | state |
-|---|---|
-| `lib/gastrostim/` | the Tcl package: `array`, `mirror -style cascode`, `ring`; `basic` and `wilson` stop with "not drawn yet"; `adc8` stops with "not written yet" |
-| `cells/mirrors.tcl` | the cells `mirror_n_cascode` and `mirror_p_cascode` (ratio {1 1 2 4}, one dummy, ringed) |
-| `benches/` | one ngspice deck per mirror cell; the measurement once, in `benches/measure/mirror.ctl` |
-| `signoff/mirrors.toml` | the sign-off of the mirror cells against `signoff/mirrors.limits.toml` |
-| `doc/` | cell reports, the review table, flow times |
+The specification is the locked `signoff/*.limits.toml`. What is not met or not built yet is
+listed in `signoff/pending`, which CI prints. Design notes are in `doc/` (the converter in
+`doc/adc8.md`, the cell reports in `doc/cells/`, the review table in `doc/design_review.rst`), and
+the benches are described in `benches/README.md`.
 
 ## Set-up: the two commands
 
     make signoff        # builds every view into build/views and signs off the mirror cells
     make test           # the project's own tests; the last line is "N passed, N failed"
 
-`make signoff` needs the `signoff` command (the project's sign-off tool; read `signoff help`), Magic
-8.3, xschem, ngspice, KLayout and the IHP SG13G2 kit in `$PDK_ROOT` (default `/opt/pdk`). Only a last
-line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is on the
-pending list (`signoff/pending`), which is not a sign-off.
+Both need Magic 8.3, xschem, ngspice, KLayout, netgen and the IHP SG13G2 kit in `$PDK_ROOT`
+(default `/opt/pdk`). `make signoff` also needs `signoff`, the project's sign-off tool (`signoff
+help`). Only a last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything
+that failed is on the pending list, which is not a sign-off.
 
-Other targets: `make views`, `make gds BLOCK=mirrors`, `make sim BLOCK=mirrors BENCH=mirror_n_cascode
-CORNER=ss` (one bench on the extracted netlist, for design work). `make mc`, `make cace`,
-`make lvs-kit`, `make ringcheck` and `make datasheet` are not built yet and say so.
+Other targets: `make views`, `make gds BLOCK=mirrors`, and `make sim BLOCK=mirrors
+BENCH=mirror_n_cascode CORNER=ss` (one bench on the extracted netlist, for design work). `make mc`,
+`make cace`, `make lvs-kit`, `make ringcheck` and `make datasheet` are not built yet and say so.
+
+## What is here
+
+| part | state |
+|---|---|
+| `lib/gastrostim/` | the Tcl package: `array`, `mirror -style cascode`, `ring`; `basic` and `wilson` stop with "not drawn yet", `adc8` with "not written yet" |
+| `cells/mirrors.tcl` | `mirror_n_cascode` and `mirror_p_cascode` (ratio {1 1 2 4}, one dummy, ringed) |
+| `cells/bounds.tcl` | cells at the least and greatest unit sizes the library draws, held to DRC and LVS in the mirrors' sign-off |
+| `benches/` | one ngspice deck per mirror cell, the measurement in `benches/measure/mirror.ctl`, studies |
+| `signoff/mirrors.toml` | the sign-off of the mirror and bound cells against `signoff/mirrors.limits.toml` |
 
 ## Using the library in Magic
 
@@ -42,27 +43,47 @@ Start Magic 8.3 with the kit's rc file and load the package:
 
     % lappend auto_path /path/to/gastrostim/lib
     % package require gastrostim
-    % gastrostim::output ./build/views        ;# where the cells go (default: $GASTROSTIM_VIEWS or ./build/views)
+    % gastrostim::output ./build/views
     % gastrostim::mirror -style cascode -dev sg13_hv_nmos -w 2 -l 4 -ratio {1 1 2 4} -dummies 1   ;# mirror0
     % gastrostim::array  -units 8 -pattern centroid                                                ;# array0
     % gastrostim::ring   -type ptap -around mirror0                                                ;# ring0
 
-Each call returns the cell name and writes `CELL.mag`, `CELL.sch` and `CELL.sym` (and the kit's
-device cells it places) into the output folder. `-name NAME` names the cell; without it a counter per
-kind gives `mirror0`, `array0`, `ring0`, ... (for interactive use; the project's own cells always
-pass `-name`). A bad option or value, or a ring around a cell that does not exist, stops the call with
-one line that names it, and writes nothing.
+Each call returns the cell name and writes `CELL.mag`, `CELL.sch` and `CELL.sym`, with the kit's
+device cells that it places, into the output folder (`gastrostim::output DIR`, else
+`$GASTROSTIM_VIEWS`, else `./build/views`). In batch, `GASTROSTIM_SCRIPT=cells/mirrors.tcl magic
+-dnull -noconsole -rcfile RC cells/batch.tcl` runs a script and exits non-zero if it stops with an
+error.
 
-- `gastrostim::mirror -style cascode|basic|wilson -dev sg13_hv_nmos|sg13_hv_pmos -w W -l L -ratio {r0 r1 ...} [-wc WC] [-lc LC] [-dummies D] [-pattern centroid|interdigitated|plain] [-bias K] [-name N]`:
-  r0 is the diode branch, r1... the outputs, in unit devices. The cascode is a wide-swing cascode
-  with its own bias branch (K units in series from the `ibias` port, default 6). Cascode units are
-  WC x LC (default W x L); a short cascode carries less channel charge. Ports: the rail
-  (`vss` or `vdd`), `iin`, `ibias`, `out1` ... `outN`.
-- A cell becomes clean in DRC (latch-up ties) and LVS (a tied substrate) once it is ringed.
-- `gastrostim::array -units N [-groups {n0 n1 ...}] [-pattern ...] [-dummies D] [-dev ...] [-w W] [-l L] [-name N]`;
-  `gastrostim::array::offsets CELL` gives each group's centroid offset from the centre, in pitches.
-- `gastrostim::ring -type ptap|ntap -around CELL [-net NET] [-space S] [-name N]`: a closed tap ring;
-  where CELL has a port named NET (default `vss` / `vdd`), a strap joins it to the ring.
+| call | options (default) | draws |
+|---|---|---|
+| `gastrostim::mirror` | `-style cascode`, `-dev sg13_hv_nmos`, `-w 3 -l 10`, `-wc -lc` (W and L), `-ratio {1 1 2 4}`, `-dummies 1`, `-pattern centroid`, `-bias 6`, `-name`, `-replace` | a wide-swing cascode mirror. The first ratio entry is the diode branch, the others are outputs, in units. Cascode units are WC x LC. The bias stack is K units in series from `ibias` to the rail. Ports: the rail (`vss` or `vdd`), `iin`, `ibias`, `out1` ... `outN`. `basic` and `wilson` are not drawn yet. |
+| `gastrostim::array` | `-units N`, `-groups {n0 n1 ...}` (one group), `-pattern centroid`, `-dummies 1`, `-dev`, `-w -l`, `-name`, `-replace` | N units in one row, group k with its gates on `g<k>` and drains on `d<k>`, sources on the rail |
+| `gastrostim::ring` | `-type ptap\|ntap`, `-around CELL`, `-net` (vss or vdd), `-space 1.5`, `-name`, `-replace` | a new cell holding CELL and a closed tap ring, CELL's ports in place, the ring strapped to the port of its net |
+| `gastrostim::array::offsets CELL` | | each group's centroid offset from the array's centre, in pitches |
 
-In batch: `GASTROSTIM_SCRIPT=cells/mirrors.tcl magic -dnull -noconsole -rcfile RC cells/batch.tcl`
-runs a script and exits non-zero if it stops with an error.
+Patterns:
+- `centroid` is common-centroid: every group's centroid lies within half a pitch of the centre,
+  and exactly on it for a group of even size. A row with more than two groups of odd size cannot
+  hold that in one row, and two-row patterns are not drawn yet.
+- `interdigitated` and `plain` are not common-centroid. An interdigitated {3 5} puts its groups
+  1.5 and 0.9 pitches off the centre.
+
+Every mirror and array call prints one line with its pattern, whether it is common-centroid, and
+each group's offset.
+
+Rules that a call keeps:
+- W and L lie within the kit's range for the device (its PCell library's stated sizes and its Magic
+  generator's `lmin` and `wmin`: W 0.3 to 10 um, L 0.45 to 10 um for nmos and 0.4 to 10 um for
+  pmos), and within what the library's wiring fits (W at least 0.44 um for the strips' Metal1
+  area, L at least 0.64 um for the Metal2 space beside the gate stub).
+- A ptap ring goes around nmos units and an ntap ring around pmos units. Every device inside must
+  lie within the kit's latch-up distance of the ring (20 um), because the ring is the only tie.
+- A name already drawn, in the session or in the output folder, is refused unless the call gives
+  `-replace`. A replaced cell names the cells that hold it, which must be drawn again, and kit
+  device cells that nothing places any more are removed from the output folder.
+- Without `-name`, a counter per kind gives `mirror0`, `array0`, `ring0` for interactive use. The
+  project's own cells always pass `-name`.
+- A bad option or value stops the call with one line that names it and its bound, and writes
+  nothing.
+
+A cell becomes clean in DRC (latch-up ties) and LVS (a tied body) once it is ringed.
