@@ -1,31 +1,20 @@
 mirror_n_cascode bench: ratio error, unit error and output resistance of the n cascode mirror
-* Measures the wide-swing cascode mirror of sg13_hv_nmos units, ratio {1 1 2 4}: diode 1 unit,
-* out1 1 unit, out2 2 units, out3 4 units, at a unit current of 1 uA, every output held at VDD/2.
-* The measurement is benches/measure/mirror.ctl; it prints, all three or none:
-*   ratio_err_pct  largest |Iout / (ratio x Iin) - 1| over the outputs, in %
-*   unit_err_pct   signed error of out1, the ratio-1 output, in %
-*   rout_mohm      dVout / dIout of out1 over VDD/2 +- 0.1 V, in Mohm
-* Rows served (signoff/mirrors.limits.toml):
-*   n_cascode_ratio  mirror_n_cascode.ratio_err_pct  max 0.5 %
-*   n_cascode_mc     mirror_n_cascode.unit_err_pct   sigma max 1.5 % over 40 samples
-*   n_cascode_rout   mirror_n_cascode.rout_mohm      min 1000 Mohm (stretch)
-* signoff supplies .param vdd, the models, the temperature (37 C), the seed and the cell netlist.
-*
-* Cell: mirror_n_cascode vss iin ibias out1 out2 out3
-* iin sinks Iin = 1 uA pushed in from vdd; ibias takes 1 uA from vdd (the cascode bias);
-* each outN sinks ratio x 1 uA from its source voutN, which holds it at VDD/2.
 
 xdut vss iin ibias out1 out2 out3 mirror_n_cascode
 
+* SUPPLIES AND DRIVE
 vdd vdd 0 {vdd}
 vss vss 0 0
 iin vdd iin 1u
 ibias vdd ibias 1u
+
+* outputs held at VDD/2
 vout1 out1 0 {vdd/2}
 vout2 out2 0 {vdd/2}
 vout3 out3 0 {vdd/2}
 
-* what the measurement needs to know: the outputs sink current, three of them, units 1 : 1 2 4
+* MEASUREMENT
+* sinking outputs, units 1 : 1 2 4
 .csparam out_sinks = 1
 .csparam n_out = 3
 .csparam ratio_in = 1

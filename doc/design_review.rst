@@ -1,87 +1,219 @@
-Design review: issue 4
-======================
+Design review
+=============
 
-Issue 4 holds two cases, found by reading the plan (``architecture.md``) and the locked
-specification, with nothing simulated. Both cases held for the plan. Each
-entry below gives the case, what was run, the result, where the rule now stands and the state.
-The project's review table is ``doc/review.md`` (rows R4.1 and R4.2).
+Every finding against the design of adc8 and the mirror library has one row here. A row names
+the case that fails, how much it matters, what we changed, and the test or run that shows the
+change works. A row is closed only when that test or run passes. Figures without a named run are
+hand calculations, and the row says so. Rows on the converter stay open until adc8 exists,
+because no part of it is built yet. The case of each open row also stands on the matching rows
+of ``signoff/pending``.
 
-R4.1 Cascode channel charge at level 8
---------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 12 24 20 12
 
-**Case.** The plan's speed budget (§4.5) counts only the node's capacitance. With the default
-Wilson ladder the cascode units have the ladder unit's size (one ``-w``/``-l`` in the library
-call), 3 µm × 10 µm. Below threshold level 8's eight cascode units sit in deep triode. Before the
-node can trip, their sources must rise to about 0.85 V, and the small excess current of a ramp
-must carry off their channel charge. So level 8 lags by more than the 0.5 LSB of ``tran_vs_dc``.
+   * - id
+     - finding and failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+     - state
+   * - DR1
+     - The input path's headroom was worked out at 1 µA, but the level-k copy carries k µA
+       and the path up to 9 µA. A 2/10 p unit needs Vsg 2.54 V at 8 µA at ss (operating
+       point, 2026-12-24), so the upper levels never trip, and an ideal input source in the
+       bench hides it.
+     - high: order, inl and input_compliance fail
+     - The input path has its own devices sized for 9 µA (a 20/2 p diode needs 0.94 V at
+       9 µA, ss). The improved Wilson stays on the reference side, and the input path is a
+       wide-swing cascode. Node windows are computed at each level's own current. V(IIN)
+       must stay at or below 2.3 V at 9 µA (``input_compliance``).
+     - The comparator cell and whole-ladder ramp bench: node window and copy error at
+       k = 1 … 8 µA, ss, 3.0 and 3.3 V. ``dc.vin_max_v`` at every corner and sample.
+     - open: adc8 is not built
+   * - DR2
+     - The ring check was blind to a deleted ring, and nothing wrote the GDS it reads. With
+       a planted fault ``ladder_ring_deleted`` a script that checks only the rings it
+       finds exits 0, and a stale GDS still shows the old ring.
+     - high: a planted fault would pass
+     - A committed ``rings.txt`` lists every required ring, and an absent or broken ring is
+       reported as "ring open". ``make ringcheck`` writes the GDS from the fresh .mag first.
+     - Ring check tests: a closed ring passes, one gap fails, an absent ring fails, a missing
+       GDS fails. The fault ``ladder_ring_deleted`` fails ``make ringcheck`` with "ring open".
+     - open: the ring check is not written
+   * - DR3
+     - The sawtooth lag was budgeted as a step, not a ramp. By hand, a 150 fF node that swings
+       1 V on the 0.9 µA/µs ramp needs √(2CΔV/s) = 577 ns to trip, so it lags 0.52 LSB
+       before any inverter delay.
+     - high: ``tran_vs_dc`` fails
+     - The lag is budgeted as √(2·s·Q) + s·C_g/gm plus a measured bias-line term (R4.1 adds
+       the cascode charge to Q).
+     - The whole-ladder ramp bench, with the lag checked against the formula at one point by
+       hand. The study ``benches/study/case1_level8_lag.sp`` already matches it at level 8
+       (1.20 LSB by hand, 1.16 simulated).
+     - open: the ramp bench is not built
+   * - DR4
+     - CI time did not close. At about 27 s a full 1800-point DC sweep and 60 s a
+       two-period sawtooth (estimates, not measured), the 90 DC and 50 sawtooth runs of one
+       adc8 sign-off take about 90 CPU-minutes alone, before the supply runs, the mirrors,
+       DRC, LVS, PEX and the fault rebuilds.
+     - medium: CI would time out, no row fails
+     - Coarse sweep with bisection of each crossing. The sawtooth starts from an operating
+       point at 9 µA, with one reset and one ramp. Styles other than the default are signed
+       off outside CI unless the measured times allow.
+     - ``doc/flow-times.md`` from the converter's first extracted netlist. Each bench's short
+       form against its full sweep at tt, thresholds within 5 nA.
+     - open: the mirrors' times are measured, adc8's are not
+   * - DR5
+     - One xschem testbench cannot serve both signoff and CACE. CACE 2 substitutes its own
+       ``CACE{...}`` tokens and reads figures from files, while signoff feeds a plain deck
+       and reads ``name = value`` lines.
+     - medium: the datasheet would not run or would disagree, no row fails
+     - Plain decks and ``benches/measure/*.ctl`` hold the one measurement. Thin CACE
+       templates, generated, include the same control files.
+     - Tests: every CACE limit equals the locked one, and CACE's figures at tt agree with
+       signoff's.
+     - open: the CACE datasheets are not built
+   * - DR6
+     - Counter names (mirror0, ring0) did not match the locked cell names, and unit counts
+       were wrong for cascode. Signoff rows name ``mirror_n_cascode``, a patch that drops one
+       ring renumbers every later ring, and ``{1 1 2 4}`` in cascode needs 16 units plus
+       bias, not 8.
+     - high: signoff finds no cell
+     - The project's cell scripts pass ``-name`` on every call, and counters serve
+       interactive use only. A ringed cell holds its ``*_core`` and the ring. Cascode and
+       Wilson add a cascode row.
+     - ``tests/lib/library.test``: ``names-independent-of-order``, ``counts-per-style``,
+       ``mirror-spec-cells-exist``.
+     - closed by those three cases (``tests/lib/run.sh``, 2026-12-24)
+   * - DR7
+     - The trim residual was one-sided, and the mismatch budget left out the transfer term. A
+       search at exactly 8 µA ends with T8 up to one step below 8 µA and never above.
+       By hand, σ(T7 − 7) is about 0.09 LSB rather than 0.07 once the input copies count,
+       which puts the worst INL of 40 samples near 0.5 LSB.
+     - high: ``inl_mc`` and ``full_scale`` can fail
+     - The search keeps the nearer of two neighbouring codes (R5.3). The budget carries the
+       transfer term, and ladder units must have a pair σ of 1.25 % or less (3/10 n: 1.20 %
+       over 400 seeds, ``benches/study/unit_pair_sigma.sp``). The trim currents come from a
+       scaled copy of IREF.
+     - DC bench: ``dc.t8_err_lsb`` at every corner and sample. Trim DAC bench: step and
+       monotonicity at tt and in Monte Carlo.
+     - open: adc8 is not built
+   * - R4.1
+     - The ramp lag left out the cascode units' channel charge and the Wilson's bias-line
+       kick. In the whole ladder with 3/10 cascodes on the Wilson's x at tt, the lag grows
+       from 0.64 LSB at level 1 to 3.9 LSB at level 7, and level 8 does not trip below
+       12 µA, so code 8 is missing. With 3/1 cascodes level 8 still lags 1.11 LSB.
+     - high: ``missing_codes`` and ``tran_vs_dc`` fail
+     - Cascode units take a size of their own (``mirror -wc/-lc``, test ``cascode-size``).
+       Every comparator node is clamped from below. The budget counts k·ΔQ_ch and a measured
+       bias-line term. A clamped probe with 3/1 cascodes gives 0.20 … 0.33 LSB.
+     - The whole-ladder ramp bench: every level at 0.3 LSB or less at tt, ss, ff, 3.0 and
+       3.3 V. Then ``tran_vs_dc`` and ``missing_codes`` on the extracted converter.
+     - open: the library's part is built, adc8 is not
+   * - R4.2
+     - The trim range had no allowance for IREF's own error. With IREF 10 % low, a converter
+       6.4 % low and the first trim (2 % step, code 8 nominal), code 15 gives
+       T8 = 7.68 µA, −0.32 LSB, outside codes 1 … 14 (hand calculation).
+     - high: ``full_scale`` and ``trim_headroom`` fail
+     - IREF is 1 µA ± 10 % at the port. The trim step is 3 % with code 7 nominal, so codes
+       1 … 14 give f = 0.82 … 1.21.
+     - DC bench with the trim search at IREF 0.9, 1.0 and 1.1 µA, at every corner and
+       sample.
+     - open: adc8 is not built
+   * - R5.1
+     - Moving the ladder's cascodes off the Wilson's x makes the Wilson oscillate. With M1, M2
+       3/10, M3, M4 3/1, 36 units on p and the cascodes on an ideal line, an IREF step of
+       1.00 → 1.02 µA gives a sustained oscillation of the unit current between 0.85 and
+       1.25 µA, period 231 … 243 ns, at tt, ss and ff. With the cascodes on x and nothing
+       else the step overshoots 97 … 100 % and still rings by 8 … 18 % of the step 9 µs
+       later.
+     - high: every threshold moves
+     - The cascodes stay on x, and x gets a compensation capacitor sized by an IREF step run
+       (overshoot 10 % or less, 1 % settling within 2 µs). In the same run 1 pF on x gives
+       4.1 … 5.2 % overshoot and 1.1 µs settling.
+     - IREF step bench of the Wilson mirror cells and of the ladder's bias at tt, ss and ff,
+       on the schematic and again on the extracted netlist. Built with the Wilson mirror
+       cells and the whole-ladder ramp bench.
+     - open
+   * - R5.2
+     - The ramp budget is spent before any wiring. 160 ladder slots under LU.b's 20 µm tie
+       distance make an array about 400 µm long. At about 0.2 fF a µm of wiring (out1 of the
+       extracted ``mirror_n_cascode`` carries 27 fF over a 157 µm cell), a node that spans it
+       carries 80 … 100 fF, and level 8 lags about 0.5 LSB at tt (hand calculation).
+     - high: ``tran_vs_dc`` loses its margin
+     - The cascodes of level k sit beside its comparator, so the long wires land on cascode
+       sources that the clamp keeps still. Nk carries 30 fF of wiring or less. The first
+       inverter trips just above the clamp's 1 nA point, set by a device that tracks the
+       clamp.
+     - The whole-ladder ramp bench with the node capacitance of a drawn placement, then
+       ``tran_vs_dc`` on the extracted converter. Built with the comparator cell, the
+       whole-ladder ramp bench and the converter's layout.
+     - open
+   * - R5.3
+     - The trim residual ignored the real step's scale, and the DAC rule did not bound the
+       7→8 carry. At IREF 1.1 µA and a converter 7.4 % high, one step moves T8 by 0.28 LSB,
+       or 0.35 LSB if that step is ¼ step long. A fixed search input of 8.12 µA then leaves
+       a residual as low as 8.12 − 0.35 − 8 = −0.23 LSB, 0.02 LSB inside ``full_scale``. A
+       binary DAC with σ(MSB) = 1/12 step gives σ(7→8) = 0.11 step (hand calculation).
+     - high: ``full_scale`` has no margin
+     - After the search, T8 is bisected at the code found and at the next one, and the
+       nearer code is kept, so the residual stays within half the real step (0.18 LSB or
+       less). The σ of the 7→8 step itself must be 1/12 step or less.
+     - DC bench at IREF 0.9 and 1.1 µA: ``t8_err_lsb`` within half the measured step. Trim
+       DAC bench in Monte Carlo with the 7→8 step's σ. Built with the converter's DC bench
+       and its shared trim search, and the trim DAC bench.
+     - open
+   * - R5.4
+     - The IREF runs broke the flow-time target. At 8 s a short DC run and 40 s a short
+       sawtooth (assumed, not measured), 180 DC runs and 50 sawtooth runs with the supply,
+       vdd and step runs need 61 CPU-minutes or more, against 40.
+     - medium: CI time, no row fails
+     - At IREF 0.9 and 1.1 µA only the trim search and a bisection of T8 run (about 20
+       operating points). The sawtooth bench is timed before its 50 runs enter CI.
+     - ``doc/flow-times.md`` from the converter's first extracted netlist.
+     - open
 
-**Run.** ``benches/study/case1_level8_lag.sp`` (ngspice-45, tt, 37 °C, 3.3 V, schematic level,
-no mismatch, no wiring; run on 2026-12-24). It simulates a DC sweep and a 0.9 µA/µs ramp of the
-same netlist. The lag is the ramp's crossing of the first inverter's output through VDD/2 minus
-the DC crossing. The run covers level-8 slices (one p copy, eight sink units each under its own
-cascode, a current-limited first inverter, an improved-Wilson bias with the other 28 units'
-gates on its lines), and whole ladders of all eight levels on one Wilson, with cascode units
-3/10, 3/1 or none, and with the bias lines free or held.
+Runs behind the figures
+-----------------------
 
-**Result.** The case holds, and the lag is larger than the issue's estimate.
+- DR1: one-device operating points, ``benches/study/headroom_op.sp`` at ss (ngspice-45, 37 °C,
+  2026-12-24), described in ``doc/adc8.md`` under Headroom.
+- DR6: ``bash tests/lib/run.sh`` on 2026-12-24. All three cases passed.
+- R4.1: ``benches/study/case1_level8_lag.sp``, with its runs, tables and hand calculation in
+  ``doc/study-case1-cascode-charge.md``. The clamped ladder probe,
+  ``benches/study/clamp_probe.sp`` run at tt and 3.3 V on 2026-12-24, is described in
+  ``doc/adc8.md`` under Speed, with its table.
+- R5.1: the IREF step of the improved Wilson (thesis Figure 3.12),
+  ``benches/study/wilson_bias_step.sp`` with ``online=0``, ``online=1`` and ``cx=1p online=1``,
+  run at tt, ss and ff on 2026-12-24, described in ``doc/adc8.md`` under Speed. The period is
+  taken between the first and the third crossing of the final value after 8 µs.
+- R5.2: ``mirror_n_cascode`` drawn by ``cells/mirrors.tcl`` and extracted by Magic
+  (``extract all``, ``ext2spice cthresh 0``) on 2026-12-24. That extraction is not kept.
 
-- Node and channel charge alone (bias lines held), level 8: 1.16 LSB for 3/10 cascodes,
-  0.42 LSB for 3/1, 0.23 LSB with no cascode. The hand formula √(2·s·Q) with
-  Q = C·ΔV + k·(ΔQ_ch + C_src·ΔV_src) gives 1.20 and 0.44 LSB. The charge is 94 fC a 3/10 unit,
-  about twice the issue's 50 fC.
-- With the Wilson's own bias lines, the charge each level gives up as it trips is pushed into the
-  cascode gate line x. Through the Wilson loop it raises the sink gate line p, and so every
-  unit's current, while the ramp climbs. In the whole ladder with 3/10 cascodes the lag grows from
-  0.64 LSB at level 1 to 3.9 LSB at level 7. Level 8 does not trip below 12 µA (a listed miss of
-  the deck); on the plan's 0 … 9 µA sawtooth code 8 would be missing. With 3/1 cascodes the lag is
-  still 1.11 LSB at level 8. With x held and 3/1 cascodes it is 0.46 LSB. With x and p held it is
-  0.43 LSB.
-- The issue also says that a level-1 slice shows about 0.45 LSB and passes. That part is wrong
-  for these sizes: level 1 lags 0.54 LSB with held bias lines and 0.64 LSB with the Wilson's
-  (whole ladder, 3/10 cascodes). A level-1 slice would already fail.
+The study decks and their run lines are listed in ``benches/README.md``.
 
-**Where the rule stands.** ``doc/adc8.md`` holds the rule:
+R4.1 Cascode channel charge and the bias-line kick
+--------------------------------------------------
 
-- cascode units have a size of their own (candidate 3/1);
-- the cascode gates are not on the Wilson's input node, or that node is held stiff;
-- §4.5's budget gains k·ΔQ_ch and a measured bias-line term;
-- a whole-ladder ramp bench with the real bias network must show every level ≤ 0.4 LSB before
-  layout.
+Below threshold, level 8's eight cascode units sit in deep triode. Before the node can trip,
+the small excess current of the ramp must carry off their channel charge, and on the Wilson's
+x that charge also kicks the bias lines, which lifts every later level's threshold during the
+ramp. Level slices alone miss the kick, because it builds up as the lower levels trip.
 
-Its figures are in ``doc/study-case1-cascode-charge.md``. The library now takes the cascode unit's size
-apart from the unit's (``gastrostim::mirror -wc WC -lc LC``, test ``cascode-size`` in
-``tests/lib/library.test``; a 3/1 cascode n mirror on 3/10 units was drawn DRC- and LVS-clean with
-it on 2026-12-24 in a scratch run, ratio error 0.04 % at tt, ss and ff); adc8 must use it.
-
-**State.** Still open, listed: adc8 is not built yet. The case stands in the reasons of adc8's
-``tran_vs_dc`` and ``missing_codes`` rows in ``signoff/pending``.
+The fix has three parts: a cascode unit size of its own (3/1 is the candidate), a clamp on
+every comparator node, and the ramp budget with the charge term. In the clamped probe the 3/1
+ladder lags 0.20 … 0.33 LSB and the DC thresholds do not move. Levels 7 and 8 still sit above
+the ramp bench's 0.3 LSB, so the first inverter's trip point and the node's wiring must buy it
+back (R5.2). The library's part is built: ``gastrostim::mirror -wc WC -lc LC`` sizes the
+cascode row apart from the units (test ``cascode-size`` in ``tests/lib/library.test``).
 
 R4.2 Trim range against IREF's tolerance
 ----------------------------------------
 
-**Case.** IREF comes from the bias block, whose tolerance is stated nowhere, and every bench
-feeds exactly 1 µA. The 4-bit trim was sized for the converter's own spread only. Take IREF 10 %
-low and a converter 6.4 % low: code 15 gives T8 = 8 × 0.90 × 0.936 × 1.14 = 7.68 µA, which is
-−0.32 LSB against ±0.25. The search also ends on code 15, outside codes 1 … 14.
-
-**Run.** A hand calculation (no converter exists), in ``doc/adc8.md``. The needed
-correction is f_n = 1/((1 + δI)(1 + δc)), with δI within ±t and δc within ±7.4 % (3σ = 6.4 % plus 1 %
-corners). Codes 1 … 14 reach every f_n with the centred search's ½ step when
-f(1) − s/2 ≤ f_min and f(14) + s/2 ≥ f_max, so s ≥ (f_max − f_min)/14. The residual is
-[−(½ + e)·8s, +½·8s] LSB, where e is the trim DAC's worst step error.
-
-**Result.** The case holds. The plan's trim (2 % step, nominal code 8, so f = 0.86 … 1.12 on
-codes 1 … 14) allows IREF only −4.4 % … +9.5 %. For IREF ± 10 % the step must be at least 2.5 %,
-and the nominal code moves to 7, because 1/(1 − x) is further from 1 than 1/(1 + x).
-
-**Where the rule stands.** ``doc/adc8.md`` states IREF = 1 µA ± 10 % at the port: the
-tolerance the bias block must meet, assumed until the bias block states its own. For it:
-
-- step 3 % with f = 1 at code 7, giving f = 0.82 … 1.21 on codes 1 … 14;
-- search input 8.12 µA;
-- trim DAC worst step within ±¼ step, so the residual stays in −0.18 … +0.12 LSB and the INL
-  budget at about 0.43 LSB;
-- the DC bench runs with IREF = 0.9 and 1.1 µA at every corner and in the 40 samples.
-
-**State.** Still open, listed: adc8 is not built yet. The case stands in the reasons of adc8's
-``full_scale`` and ``trim_headroom`` rows in ``signoff/pending``.
+IREF comes from the bias block, and the converter must take its error as well as its own. A
+hand calculation in ``doc/adc8.md`` (under Trim) gives the needed factor
+f_n = 1/((1 + δI)(1 + δc)) over IREF ± 10 % and a converter error of ± 7.4 %, that is
+0.847 … 1.200. The first trim (2 % step, code 8 nominal, f = 0.86 … 1.12 on codes 1 … 14)
+allows IREF only −4.4 % … +9.5 %. A 3 % step with code 7 nominal covers the whole range.
+Nothing of this has been simulated, because no converter exists.

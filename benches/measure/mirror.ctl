@@ -1,36 +1,12 @@
-* mirror.ctl -- the measurement of a ratioed current mirror cell, written once and included by
-* every mirror deck (benches/mirror_*.sp) as:  .include benches/measure/mirror.ctl
-*
-* Figures (architecture section 2), printed as "name = value", all three or none:
-*   ratio_err_pct  max over the outputs j of |Ij / ((rj / r0) * Iin) - 1| * 100, every output at VDD/2
-*   unit_err_pct   (I1 / ((r1 / r0) * Iin) - 1) * 100, signed: the error of out1, the ratio-1 output
-*   rout_mohm      dV / dI of out1 over VDD/2 - 0.1 V .. VDD/2 + 0.1 V, in Mohm, with I the current
-*                  into the cell's out1 pin (positive for a sink and for a source alike)
-* Ij is the output current in the cell's own direction: into outj for an n cell (a sink), out of
-* outj for a p cell (a source). Iin is the dc value of the input source, r0 the diode's units.
-*
-* What the deck must hold before this include:
-*   iin              the input current source, Iin = r0 x 1 uA
-*   vout1 .. voutN   voltage sources that hold the nodes out1 .. outN at VDD/2; their currents
-*                    are the output currents
-*   .csparam out_sinks = 1     1: the outputs sink current (n cell), 0: they source it (p cell)
-*   .csparam n_out = N         the number of outputs
-*   .csparam ratio_in = r0     units of the diode branch
-*   .csparam ratio_out1 = r1   units of each output, ratio_out1 .. ratio_outN
-*
-* Method: one DC sweep of vout1 over VDD/2 - 0.1, VDD/2, VDD/2 + 0.1 V, every other output at
-* VDD/2. The middle point is the operating point of the ratio figures; the ends give rout.
-*
-* A run that cannot measure prints no figure. If the sweep does not converge, a source, node or
-* .csparam is missing, or a value is not a finite number, it prints "Error: mirror.ctl: ..." for
-* each fault and quits with exit code 1, so that the run is void.
-* A value is finite when |x| < 1e30, which a nan fails too. 1e99 marks a value not read.
-
+* Keep a line above .control. When an included file opens with .control, ngspice 45 also reads
+* the block's dc command as a netlist .dc line and the run fails.
 .control
 
 let mirror_faults = 0
 
-* --- what the deck says (each read starts from the mark 1e99, so that a missing one shows)
+* DECK DESCRIPTION
+* Each read is preceded by 1e99, the mark of a value not read. A read that fails leaves the
+* mark, so a missing parameter or source shows in the checks below.
 let sinks = 1e99
 let sinks = out_sinks
 let nout = 1e99
@@ -69,7 +45,7 @@ if not (abs(vmid) lt 1e30)
   let mirror_faults = mirror_faults + 1
 end
 
-* the ratio of each output to the input, rj / r0
+* output gains rj / r0
 if mirror_faults eq 0
   let gain = vector(nout)
   let j = 1
@@ -86,16 +62,16 @@ if mirror_faults eq 0
   end
 end
 
-* --- the sweep
-* rout is a change of about 1e-12 A on currents of 1e-6 A, finer than ngspice's default reltol
-* (1e-3) asks Newton to settle, so the sweep runs at reltol = 1e-7.
+* SWEEP OF OUT1
+* Run at reltol=1e-7 because rout comes from a change of about 1e-12 A on 1e-6 A, which the
+* default reltol of 1e-3 does not resolve.
 if mirror_faults eq 0
   option reltol=1e-7
   let vlo = vmid - 0.1
   let vhi = vmid + 0.1
   dc vout1 $&vlo $&vhi 0.1
 
-  * all three points, at the voltages asked for
+  * three points at the set voltages
   let vsweep = 1e99
   let vsweep = v(out1)
   if length(vsweep) ne 3
@@ -109,7 +85,8 @@ if mirror_faults eq 0
   end
 end
 
-* --- the figures
+* FIGURES
+* A value counts as finite when |x| < 1e30. The test is written so that a nan fails it too.
 if mirror_faults eq 0
   let worst = 0
   let unit_err = 1e99
@@ -144,7 +121,7 @@ if mirror_faults eq 0
     let j = j + 1
   end
 
-  * out1: dV / dI with I into the pin, which is minus the current of vout1
+  * rout of out1, current into the pin
   let rout = 1e99
   let i1 = unitvec(3) * 1e99
   let i1 = i(vout1)
@@ -157,6 +134,7 @@ if mirror_faults eq 0
   end
 end
 
+* RESULT
 if mirror_faults eq 0
   if not (abs(worst) lt 1e30 and abs(unit_err) lt 1e30 and abs(rout) lt 1e30)
     echo "Error: mirror.ctl: a figure is not a finite number"

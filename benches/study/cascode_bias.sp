@@ -1,33 +1,12 @@
-cascode_bias -- the choice of the cascode bias stack of the n cascode mirror (3, 4, 5 or 6 units)
-* What it measures: for the wide-swing n cascode mirror of W=3u L=10u sg13_hv_nmos units, ratio
-* {1 1 2 4}, Iin = ibias = 1 uA, with its cascode gate line ibias made by a stack of k units in series
-* (every gate on ibias, the top drain on ibias: about one unit at W/(k L)), k = 3, 4, 5, 6:
-*   ratio_err_pct_<v>  max over out1..out3 of |Ij / (rj Iin) - 1| x 100, every output at VDD/2
-*   ibias_v_<v>        the cascode gate line at VDD/2
-*   unit_vds_v_<v>     Vds of out1's unit (its drain, node x) at VDD/2
-*   unit_vdsat_v_<v>   that unit's saturation voltage (PSP op value vdss), for the margin Vds - Vdsat
-*   knee_v_<v>         out1 swept down from VDD/2 in 1 mV steps: the voltage at which its error
-*                      I1 / Iin - 1 reaches -0.5 % (linear interpolation between the points around it)
-* <v> is k3 .. k6 for the study's own netlist of the mirror, and cell for the drawn cell's schematic
-* netlist (build/views/mirror_n_cascode.spice, k = 6), which must agree with k6.
-* The limits it serves: n_cascode_ratio, ratio error <= 0.5 % at every corner
-* (signoff/mirrors.limits.toml), and the wide-swing window of architecture section 4.2 (bottom at
-* about 2 Vov + margin): a longer stack gives the unit more Vds above its Vdsat (a smaller error over
-* corners) and costs window at the bottom.
-* Plain schematic-level deck, not a signoff bench: 3.3 V, 37 C, no layout; the corner is the
-* ".lib ... mos_tt" line. Anything it cannot decide prints "MISS name: reason" and the deck exits 1.
-*
-* Run from the project's root, after make views (SPICE_USERINIT_DIR names a folder whose .spiceinit
-* holds "set num_threads=1" and "osdi <kit>/libs.tech/ngspice/osdi/psp103.osdi"):
-*   for c in tt ss ff; do sed "s/ mos_tt\$/ mos_$c/" benches/study/cascode_bias.sp | ngspice -b \
-*     | grep -E '^[a-z0-9_]+ = |^MISS' | sed "s/^/$c /"; done
+cascode_bias: bias stack of 3, 4, 5 or 6 units for the n cascode mirror
 
+* corner, replaced by the run loop
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .temp 37
 .include build/views/mirror_n_cascode.spice
 .param vdd=3.3
 
-* the mirror without its bias stack: each branch a unit (gate iin) under a cascode (gate ibias);
+* MIRROR WITHOUT ITS BIAS STACK
 * xd is the diode branch's unit drain, xo1 .. xo3 the outputs' (out2 and out3 as m=2 and m=4)
 .subckt mirror_n_arms vss iin ibias out1 out2 out3
 XMd  xd  iin vss vss sg13_hv_nmos w=3u l=10u ng=1 m=1
@@ -40,7 +19,8 @@ XM3  xo3 iin vss vss sg13_hv_nmos w=3u l=10u ng=1 m=4
 XMc3 out3 ibias xo3 vss sg13_hv_nmos w=3u l=10u ng=1 m=4
 .ends
 
-* bias stacks: k units in series from ibias to vss, every gate on ibias
+* BIAS STACKS
+* k units in series from ibias to vss, every gate on ibias
 .subckt stack3 ibias vss
 XMb1 ibias ibias b1 vss sg13_hv_nmos w=3u l=10u ng=1 m=1
 XMb2 b1 ibias b2 vss sg13_hv_nmos w=3u l=10u ng=1 m=1
@@ -70,8 +50,8 @@ XMb6 b5 ibias vss vss sg13_hv_nmos w=3u l=10u ng=1 m=1
 
 vdd vdd 0 {vdd}
 
-* one mirror per stack, each with its own sources: Iin and ibias pushed in from vdd, each output
-* held at VDD/2 by its source, whose current (from the source into the cell) is -i(vout...)
+* ONE MIRROR PER STACK
+* The current into an output is -i(vout...).
 xm_k3 0 iin_k3 ibias_k3 out1_k3 out2_k3 out3_k3 mirror_n_arms
 xs_k3 ibias_k3 0 stack3
 xm_k4 0 iin_k4 ibias_k4 out1_k4 out2_k4 out3_k4 mirror_n_arms
@@ -80,9 +60,11 @@ xm_k5 0 iin_k5 ibias_k5 out1_k5 out2_k5 out3_k5 mirror_n_arms
 xs_k5 ibias_k5 0 stack5
 xm_k6 0 iin_k6 ibias_k6 out1_k6 out2_k6 out3_k6 mirror_n_arms
 xs_k6 ibias_k6 0 stack6
-* the drawn cell; out1's unit is XM19 with its drain on x5 (xschem netlist as of 2026-12-24)
+* The drawn cell (k = 6) is read through the names of the xschem netlist of 2026-12-24, XM19 for
+* out1's unit and x5 for its drain. The script misses if XM19's Vds is not v(x5).
 xm_cell 0 iin_cell ibias_cell out1_cell out2_cell out3_cell mirror_n_cascode
 
+* sources
 iin_k3 vdd iin_k3 1u
 ibias_k3 vdd ibias_k3 1u
 vout1_k3 out1_k3 0 {vdd/2}
@@ -117,6 +99,7 @@ let tol = 0.005
 let vhalf = 3.3 / 2
 let imid = floor(vhalf / step + 0.5)
 
+* k = 3 .. 6, then the drawn cell as 7
 let j = 3
 while j le 7
   if j le 6
@@ -129,7 +112,7 @@ while j le 7
     set unit = @n.xm_cell.x1.xm19.nsg13_hv_nmos
   end
 
-  * ---- at VDD/2: ratio error, the cascode gate line and out1's unit
+  * OPERATING POINT AT VDD/2
   op
   let e1 = 1e99
   let e1 = abs(-i(vout1_$v) / 1u - 1) * 100
@@ -161,7 +144,8 @@ while j le 7
     echo "unit_vdsat_v_$v = $&vdsat_u"
   end
 
-  * ---- knee: sweep out1 over 0 .. VDD/2, walk down from VDD/2 to an error of -0.5 %
+  * KNEE OF OUT1
+  * walk down from VDD/2 to an error of -0.5 %
   dc vout1_$v 0 $&vhalf $&step
   let vs = 1e99
   let vs = v(out1_$v)

@@ -1,77 +1,6 @@
-* case1_level8_lag -- issue 4, case 1: ramp lag of comparator node N8 and the cascode channel charge
-*
-* What it measures: the lag, in LSB (1 LSB = 1 uA), of the first inverter's output crossing VDD/2
-* on a rising input ramp of 0.9 uA/us (the 100 kHz sawtooth's slope) behind the same crossing in a
-* DC sweep of the same netlist, at level 8 of the plan's converter (architecture section 1), for
-* several cascode and bias choices side by side. The limit it serves: saw.tran_dc_max_lsb <= 0.5
-* LSB (tran_vs_dc), of which the plan's speed budget (section 4.5) gives 0.4 LSB to the node and the
-* input gate line. On the plan's sawtooth (0 -> 9 uA) a level-8 lag past 1 LSB is also a missing
-* code 8 (missing_codes).
-* It is a study deck, not a signoff bench: plain SPICE, schematic level, tt, 37 C, 3.3 V, no
-* mismatch, no layout wiring, one ngspice thread. Run from the project's root:
-*   SPICE_USERINIT_DIR=<folder with .spiceinit> ngspice -b benches/study/case1_level8_lag.sp
-* (.spiceinit: "set num_threads=1" and "osdi <kit>/libs.tech/ngspice/osdi/psp103.osdi"; the deck
-* reads the kit's models through $PDK_ROOT). About 8 CPU-minutes (one thread). It writes no files.
-* It prints "name = value" lines. A slice whose DC or ramp crossing is not found (or whose result
-* could not be computed) prints "MISS name: reason", the deck prints "result = fail" and exits
-* with status 1: an undecided result is never a pass.
-*
-* One slice (each slice has its own copy of every part, so no slice disturbs another; all slices
-* are driven by one control voltage ctl, Iin = ctl * 1 uA/V):
-*   input     an ideal current sink of Iin on a p diode (W=20u L=2u, sized for 9 uA: Vsg 0.94 V
-*             at 9 uA, ss, 3.0 V, from a one-device operating point), whose p copy (same size)
-*             feeds the node: a p device pair, not an ideal source into the node, so the node
-*             sees the copy's drain capacitance and output resistance. The pair is basic (the
-*             plan's wilson style has a wide-swing cascode input path); in a slice it has one
-*             copy, in the whole ladders eight copies on one gate line, which adds section 4.5's
-*             gate line term s*C_g/gm.
-*   sink      k n units W=3u L=10u, each under its own n cascode unit (W=3u, L = lc), sink gates on
-*             the bias line p, cascode gates on the bias line x; or no cascode at all.
-*   bias      improved Wilson (thesis Figure 3.12) on IREF = 1 uA (ideal): m4 (cascode size,
-*             diode-connected, drain x) over m1 (unit, gate p); m3 (cascode size, gate x) over m2
-*             (unit, diode-connected, p). x ~ 2 Vgs is the diode stack that biases every ladder
-*             cascode, p is the gate line of every ladder sink. The other levels' units load x
-*             and p as in the full ladder: 28 cascode + sink pairs with their drains held at
-*             3.0 V (at level 8's threshold every lower level's node is high; their own
-*             switching, earlier in the ramp, is left out here and is in the whole ladders).
-*             One n unit on p into a p unit diode gives pb, the inverter's limiter bias. Some
-*             slices take x and/or p from ideal sources at the Wilson's own DC values instead
-*             (no bias-line kick), or hang a study capacitor on x.
-*   inverter  the first inverter, current-limited: p input (W=1u L=0.5u) under a p limiter (W=3u
-*             L=10u, gate pb, 1 uA); n input (W=1u L=0.5u) over a diode-connected n unit (W=3u
-*             L=10u), a level shift of one Vgs, so that it trips at N8 = 1.76 V (tt), inside the
-*             node's window (the cascodes are saturated from N8 = 1.04 V); a plain inverter
-*             (W=1u L=0.5u) as its load.
-*
-* Slices (name: what it is):
-*   l8_c10      level 8, cascode units W=3u L=10u (the plan's one size), Wilson bias -- the case
-*   l8_c1       level 8, cascode units W=3u L=1u (a short-L cascode size), Wilson bias
-*   l8_none     level 8, no cascode: the 8 sinks' drains on the node, gates on the Wilson's p
-*   l8_c10fix   level 8, cascode units W=3u L=10u, x and p from ideal sources
-*   l8_c1fix    level 8, cascode units W=3u L=1u, x and p from ideal sources
-*   l8_nonefix  level 8, no cascode, p from an ideal source
-*   l8_c10_cx5p level 8, cascode W=3u L=10u, Wilson bias with 5 pF from x to VSS (study capacitor)
-*   l8_c1_cx5p  level 8, cascode W=3u L=1u, Wilson bias with 5 pF from x to VSS (study capacitor)
-*   l8_c1_xfix  level 8, cascode W=3u L=1u, x ideal, p from the Wilson (x kept off the Wilson loop)
-*   l8_c1_pfix  level 8, cascode W=3u L=1u, x from the Wilson, p ideal
-* Whole ladders (all eight levels, 36 units, one Wilson, one input gate line; see ladder8):
-*   lad_c10        cascode units W=3u L=10u (the plan), Wilson bias
-*   lad_c1         cascode units W=3u L=1u, Wilson bias
-*   lad_none       no cascode, p from the Wilson
-*   lad_c10_held   cascode units W=3u L=10u, x and p held by 1 uF each (as ideal sources)
-*   lad_c1_held    cascode units W=3u L=1u, x and p held by 1 uF each
-*   lad_c1_dec20p  cascode units W=3u L=1u, 20 pF from x and from p to VSS
-*   lad_c1_xheld   cascode units W=3u L=1u, x held by 1 uF, p from the Wilson
-* With the plan's sizes (lad_c10) level 8 does not trip below 12 uA: the deck prints
-* "MISS lad_c10_level8" and "result = fail" (exit status 1). That miss is the case itself.
-*
-* Printed: S_vx, S_vp (bias lines at Iin = 0); S_tdc_ua (DC threshold), S_ttran_ua (Iin at the
-* ramp's crossing), S_lag_lsb (their difference), and for each ladder S_levelK_tdc_ua,
-* S_levelK_ttran_ua, S_levelK_lag_lsb for K = 1..8; S_x_kick_mv, S_p_kick_mv for the Wilson slices
-* (x and p at the ramp's crossing minus their DC values); for the hand calculation, the ideal-bias
-* slices at Iin = T_dc - 100 nA and at T_dc: node and source voltage, the cascode's vgt, cgg and
-* Cox*W*L (lp_cox), the fixed capacitance at the node and at one source node.
+case1_level8_lag: ramp lag of level 8's comparator node and the cascode channel charge
 
+* tt, 37 C, 3.3 V, no mismatch
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .temp 37
 .option method=gear reltol=1e-4
@@ -79,16 +8,17 @@
 .param vdd_v=3.3
 .param vx_fix=1.7 vp_fix=0.85 vx1_fix=1.7
 
-* ---- bias: improved Wilson on IREF, the idle levels' gates, the unit p bias for the inverter
+* BIAS
+* improved Wilson on IREF, idle levels' units, p bias of the inverter
 .subckt wilson_bias vdd x p pb params: lc=10u nidle=28 cx=1e-18
 iref vdd x 1u
-* a study-only capacitor from x to VSS (cx; about 0 unless a slice sets it)
+* study capacitor on x, about 0 unless a slice sets cx
 cxdec x 0 {cx}
 XM4 x x q 0 sg13_hv_nmos w=3u l={lc} ng=1 m=1
 XM1 q p 0 0 sg13_hv_nmos w=3u l=10u ng=1 m=1
 XM3 vdd x p 0 sg13_hv_nmos w=3u l={lc} ng=1 m=1
 XM2 p p 0 0 sg13_hv_nmos w=3u l=10u ng=1 m=1
-* the other levels' units, held at their DC state (drains high)
+* other levels' units, drains held high
 XMic idle x di 0 sg13_hv_nmos w=3u l={lc} ng=1 m={nidle}
 XMis di p 0 0 sg13_hv_nmos w=3u l=10u ng=1 m={nidle}
 vidle idle 0 3.0
@@ -97,14 +27,18 @@ XMpb pb pb vdd vdd sg13_hv_pmos w=3u l=10u ng=1 m=1
 XMnb pb p 0 0 sg13_hv_nmos w=3u l=10u ng=1 m=1
 .ends
 
-* ---- input: Iin = ctl * 1 uA/V sunk from a p diode; its p copy drives the node
+* INPUT
+* Iin = ctl x 1 uA/V is sunk from a p diode. Its p copy drives the node, not an ideal source, so
+* the node sees the copy's drain capacitance and output resistance.
 .subckt pcopy vdd ctl node
 gin pd 0 ctl 0 1u
 XMpd pd pd vdd vdd sg13_hv_pmos w=20u l=2u ng=1 m=1
 XMpc node pd vdd vdd sg13_hv_pmos w=20u l=2u ng=1 m=1
 .ends
 
-* ---- first inverter, current-limited, with a plain inverter as its load
+* FIRST INVERTER
+* Current-limited, with a plain inverter as its load. The diode-connected unit under the n input
+* shifts the trip point up by one Vgs, to N8 = 1.76 V at tt, inside the node's window.
 .subckt inv1 vdd in out pb
 XMph h pb vdd vdd sg13_hv_pmos w=3u l=10u ng=1 m=1
 XMpi out in h vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
@@ -114,7 +48,8 @@ XMp2 out2 out vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 XMn2 out2 out 0 0 sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 .ends
 
-* ---- level-8 sink: eight units, each under its own cascode unit
+* LEVEL-8 SINK
+* eight units, each under its own cascode unit
 .subckt sink8_casc node x p params: lc=10u
 XMc1 node x d1 0 sg13_hv_nmos w=3u l={lc} ng=1 m=1
 XMs1 d1 p 0 0 sg13_hv_nmos w=3u l=10u ng=1 m=1
@@ -134,7 +69,7 @@ XMc8 node x d8 0 sg13_hv_nmos w=3u l={lc} ng=1 m=1
 XMs8 d8 p 0 0 sg13_hv_nmos w=3u l=10u ng=1 m=1
 .ends
 
-* ---- level-8 sink without cascode
+* LEVEL-8 SINK WITHOUT CASCODE
 .subckt sink8_plain node p
 XMs1 node p 0 0 sg13_hv_nmos w=3u l=10u ng=1 m=1
 XMs2 node p 0 0 sg13_hv_nmos w=3u l=10u ng=1 m=1
@@ -147,12 +82,12 @@ XMs8 node p 0 0 sg13_hv_nmos w=3u l=10u ng=1 m=1
 .ends
 
 
-* ---- the whole ladder: one input path (p diode + eight p copies on one gate line, W=20u L=2u),
-* eight levels (level k: k sink units, each under its own cascode unit, written with m=k, which is
-* the same circuit as k separate pairs since the units are equal and carry no mismatch), one
-* improved Wilson bias for all 36 units (no idle load: every unit is there), eight first
-* inverters; cx and cp are study capacitors from x and p to VSS (about 0 unless set; 1 uF holds a
-* line at its DC value through the ramp, like an ideal source)
+* WHOLE LADDER
+* One input path (a p diode and eight p copies on one gate line), eight levels, one improved
+* Wilson for all 36 units and eight first inverters. Level k is written with m=k, which is the
+* same circuit as k separate pairs because the units are equal and carry no mismatch. cx and cp
+* are study capacitors from x and p to VSS, about 0 unless set. 1 uF holds a line at its DC value
+* through the ramp, like an ideal source.
 .subckt ladder8 vdd ctl x p pb d1 d2 d3 d4 d5 d6 d7 d8 params: lc=10u cx=1e-18 cp=1e-18
 iref vdd x 1u
 XM4 x x q 0 sg13_hv_nmos w=3u l={lc} ng=1 m=1
@@ -199,7 +134,8 @@ XMs8 s8 p 0 0 sg13_hv_nmos w=3u l=10u ng=1 m=8
 xv8 vdd n8 d8 pb inv1
 .ends
 
-* ---- the whole ladder without cascodes (the Wilson still makes p; x then loads nothing)
+* WHOLE LADDER WITHOUT CASCODES
+* The Wilson still makes p, and x loads nothing.
 .subckt ladder8_plain vdd ctl x p pb d1 d2 d3 d4 d5 d6 d7 d8 params: cp=1e-18
 iref vdd x 1u
 XM4 x x q 0 sg13_hv_nmos w=3u l=10u ng=1 m=1
@@ -238,14 +174,17 @@ xv8 vdd n8 d8 pb inv1
 .ends
 
 vdd vdd 0 {vdd_v}
-* ctl in volts = Iin in uA: 0 for the operating point, then 0.9 uA/us on to 12 uA. The plan's
-* sawtooth stops at 9 uA; the ramp goes on here so that a lag past 1 LSB can be measured (on the
-* plan's sawtooth such a lag at level 8 is a missing code 8). The plan's sawtooth starts from an
-* operating point at 9 uA and a fast reset; here the ramp starts at rest at 0 (the reset's
-* after-effects on the bias lines are not modelled).
+* RAMP SOURCE
+* ctl in V is Iin in uA, 0 for the operating point and then 0.9 uA/us up to 12 uA. The
+* converter's sawtooth stops at 9 uA. The ramp goes on so that a lag past 1 LSB can still be
+* measured, which on the sawtooth is a missing code 8. The ramp starts at rest at 0, so the
+* sawtooth's reset and its after-effects on the bias lines are not modelled.
 vctl ctl 0 dc 0 pwl(0 0 13.3333u 12)
 
-* l8_c10: the case
+* LEVEL-8 SLICES
+* Each slice has its own copy of every part, so no slice disturbs another.
+
+* l8_c10: cascode units W=3u L=10u, Wilson bias
 xb_l8_c10 vdd x_l8_c10 p_l8_c10 pb_l8_c10 wilson_bias lc=10u nidle=28
 xi_l8_c10 vdd ctl nk_l8_c10 pcopy
 xs_l8_c10 nk_l8_c10 x_l8_c10 p_l8_c10 sink8_casc lc=10u
@@ -313,8 +252,10 @@ xs_l8_c1_pfix nk_l8_c1_pfix x_l8_c1_pfix pf_l8_c1_pfix sink8_casc lc=1u
 xv_l8_c1_pfix vdd nk_l8_c1_pfix dk_l8_c1_pfix pb_l8_c1_pfix inv1
 
 
-* the whole ladders:
-*   lad_c10        cascode units W=3u L=10u (the plan), Wilson bias
+* WHOLE LADDERS
+* lad_c10 does not trip level 8 below 12 uA, so the deck ends with MISS lad_c10_level8, result =
+* fail and exit status 1.
+*   lad_c10        cascode units W=3u L=10u, Wilson bias
 *   lad_c1         cascode units W=3u L=1u, Wilson bias
 *   lad_none       no cascode, p from the Wilson
 *   lad_c10_held   cascode units W=3u L=10u, x and p held (1 uF each)
@@ -330,12 +271,13 @@ xlad_c1_dec20p vdd ctl x_lad_c1_dec20p p_lad_c1_dec20p pb_lad_c1_dec20p d1_lad_c
 xlad_c1_xheld vdd ctl x_lad_c1_xheld p_lad_c1_xheld pb_lad_c1_xheld d1_lad_c1_xheld d2_lad_c1_xheld d3_lad_c1_xheld d4_lad_c1_xheld d5_lad_c1_xheld d6_lad_c1_xheld d7_lad_c1_xheld d8_lad_c1_xheld ladder8 lc=1u cx=1u
 
 .control
-* (control-language note: "<" and ">" redirect in ngspice, so comparisons are written lt, gt)
+* "<" and ">" redirect in ngspice, so comparisons are written lt and gt.
 set noaskquit
 set ladders = ( lad_c10 lad_c1 lad_none lad_c10_held lad_c1_held lad_c1_dec20p lad_c1_xheld )
 set slices = ( l8_c10 l8_c1 l8_none l8_c10fix l8_c1fix l8_nonefix l8_c10_cx5p l8_c1_cx5p l8_c1_xfix l8_c1_pfix )
 
-* ---- 1. fixed bias lines for l8_c10fix = the Wilson's own DC values of l8_c10 at Iin = 0
+* FIXED BIAS LINES
+* the Wilson's own DC values of l8_c10 and l8_c1 at Iin = 0
 op
 let vx0 = v(x_l8_c10)
 let vp0 = v(p_l8_c10)
@@ -358,7 +300,8 @@ echo l8_c10fix_vx_fixed = $&vxf
 echo l8_c10fix_vp_fixed = $&vpf
 echo l8_c1fix_vx_fixed = $&vxf1
 
-* ---- 2. DC thresholds: Iin 0 -> 9 uA in 5 nA steps, first inverter output falling through VDD/2
+* DC THRESHOLDS
+* Iin 0 .. 9 uA in 5 nA steps, first inverter output falling through VDD/2
 dc vctl 0 9 0.005
 set dcplot = $curplot
 foreach s $slices
@@ -372,8 +315,9 @@ foreach s $ladders
   end
 end
 
-* ---- 3. ramp: 0.9 uA/us from the operating point at Iin = 0 (time step at most 5 ns = 4.5 nA of
-* ramp; a run at 2 ns gave the same lags to 1e-4 LSB, one at 0.5 ns and reltol 1e-5 to 1e-3 LSB)
+* RAMP
+* The time step is at most 5 ns, 4.5 nA of ramp. A run at 2 ns gave the same lags to 1e-4 LSB,
+* and one at 0.5 ns and reltol 1e-5 to 1e-3 LSB.
 tran 5n 13.3u 0 5n
 set trplot = $curplot
 foreach s $slices
@@ -406,9 +350,10 @@ foreach s l8_c10 l8_c1 l8_none l8_c10_cx5p l8_c1_cx5p
   end
 end
 
-* ---- 4. results in LSB (1 LSB = 1 uA; ctl in V = Iin in uA, read at the ramp's crossing)
-* a slice counts only if both crossings were found inside the sweep and the ramp; every other
-* outcome, an error in these lines included, leaves ok = 0, prints a MISS and sets "failed"
+* RESULTS IN LSB
+* 1 LSB is 1 uA, and ctl in V reads as Iin in uA at the ramp's crossing. A slice counts only if
+* both crossings lie inside the sweep and the ramp. Any other outcome, an error in these lines
+* included, leaves ok = 0, prints a MISS and sets failed.
 foreach s $slices
   let ok = 0
   let tdc = {$dcplot}.tdc_{$s}
@@ -457,11 +402,12 @@ foreach s l8_c10 l8_c1 l8_none l8_c10_cx5p l8_c1_cx5p
   end
 end
 
-* ---- 5. for the hand calculation (section 4.5's sqrt(2 s Q), Q = C dV + k Qch): the ideal-bias
-* slices at two DC points, Iin = T_dc - 100 nA (node low, cascodes in triode) and Iin = T_dc
-* (node at the trip point): node and source voltages, the cascode's vgt, the capacitances at N8
-* (p copy drain junction and overlap, cascode drain junction and overlap, inverter input gates)
-* and at one source node (sink drain junction and overlap, cascode source junction)
+* HAND CALCULATION
+* Inputs to lag = sqrt(2 s Q) with Q = C dV + k Qch, from the ideal-bias slices at Iin = T_dc -
+* 100 nA (node low, cascodes in triode) and at T_dc (node at the trip point). The node's fixed
+* capacitance counts the p copy's drain junction and overlap, the cascodes' drain junctions and
+* overlaps and the inverter's input gates. A source node counts the sink's drain junction and
+* overlap and the cascode's source junction.
 if $?tdc_l8_c10fix
   set ptdc = ( $tdc_l8_c10fix )
   foreach s l8_c10fix

@@ -1,39 +1,6 @@
-mirror_window -- output window of out1 of mirror_n_cascode and mirror_p_cascode
-* What it measures: the voltage window over which out1, the ratio-1 output, keeps its current.
-* Each cell takes Iin = 1 uA and ibias = 1 uA; out2 and out3 sit at VDD/2; out1 is swept over
-* 0 .. VDD in 1 mV steps. Going down from VDD/2 (n) or up from VDD/2 (p), the first voltage at which
-* out1's current leaves 0.5 % of its own value at VDD/2 is the window's edge (linear interpolation
-* between the two sweep points around it). At VDD/2 it prints the inner nodes, and the operating
-* point of out1's unit and cascode devices, for the headroom figures of the cell reports.
-* The limit it serves (architecture section 4.2): a wide-swing cascode's window reaches down to
-* about 2 Vov + margin (~0.6 V) for n, and up to about VDD - 0.8 V for p; 3.0 V at ss is the
-* tightest case. Plain schematic-level deck, not a signoff bench: the netlists are xschem's of the
-* cells' schematics (make views), 37 C; the corner is the ".lib ... mos_tt" line, VDD 3.0 and 3.3 V
-* are both run from the control script.
-*
-* Cells: mirror_n_cascode vss iin ibias out1 out2 out3, mirror_p_cascode vdd iin ibias out1 out2 out3.
-* Inner nodes read (xschem netlist of build/views/mirror_*_cascode_core.sch, as drawn on 2026-12-24):
-*   x4  drain of the diode branch's unit (in series with the cascode whose drain is iin)
-*   x5  drain of out1's unit (XM19, in series with the cascode XM32 whose drain is out1)
-* The deck checks that these names still mean that: at out1 = the cell's rail x5 must follow out1
-* while x4 does not, and XM19 / XM32 must see v(x5) and out1 - x5 as their Vds; else it misses.
-*
-* Prints, for each VDD (suffix _vdd30 = 3.0 V, _vdd33 = 3.3 V), c = n or p:
-*   n_out1_vmin_v      lowest out1 voltage with |I1 / I1(VDD/2) - 1| <= 0.5 % down to it (n)
-*   p_out1_vmax_v      highest out1 voltage with the same (p)
-*   n_out1_above_err_pct  largest |I1 / I1(VDD/2) - 1| x 100 from VDD/2 up to VDD (n: the other side)
-*   p_out1_below_err_pct  the same from 0 up to VDD/2 (p: the other side)
-*   c_i1_ua            out1's current at VDD/2 (1 uA nominal)
-*   c_iin_v c_ibias_v c_x_diode_v c_x_out1_v   node voltages at VDD/2, to ground
-*   c_unit_vds_v c_unit_vdsat_v c_unit_vov_v   out1's unit: Vds, saturation voltage, Vgs - Vt (PSP op)
-*   c_casc_vds_v c_casc_vdsat_v c_casc_vov_v   out1's cascode, the same
-* Anything it cannot decide prints "MISS name: reason" and the deck exits 1.
-*
-* Run from the project's root, after make views (SPICE_USERINIT_DIR names a folder whose .spiceinit
-* holds "set num_threads=1" and "osdi <kit>/libs.tech/ngspice/osdi/psp103.osdi"):
-*   for c in ss tt; do sed "s/ mos_tt\$/ mos_$c/" benches/study/mirror_window.sp | ngspice -b \
-*     | grep -E '^[a-z0-9_]+ = |^MISS' | sed "s/^/$c /"; done
+mirror_window: output window of out1 of mirror_n_cascode and mirror_p_cascode
 
+* corner, replaced by the run loop
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .temp 37
 .include build/views/mirror_n_cascode.spice
@@ -42,7 +9,7 @@ mirror_window -- output window of out1 of mirror_n_cascode and mirror_p_cascode
 
 vdd vdd 0 {vdd}
 
-* n cell: it sinks Iin and ibias from vdd; each output sinks from its voltage source
+* N CELL
 xn 0 iin_n ibias_n out1_n out2_n out3_n mirror_n_cascode
 iin_n vdd iin_n 1u
 ibias_n vdd ibias_n 1u
@@ -50,7 +17,7 @@ vout1n out1_n 0 {vdd/2}
 vout2n out2_n 0 {vdd/2}
 vout3n out3_n 0 {vdd/2}
 
-* p cell: it sources Iin and ibias to ground; each output sources into its voltage source
+* P CELL
 xp vdd iin_p ibias_p out1_p out2_p out3_p mirror_p_cascode
 iin_p iin_p 0 1u
 ibias_p ibias_p 0 1u
@@ -58,19 +25,24 @@ vout1p out1_p 0 {vdd/2}
 vout2p out2_p 0 {vdd/2}
 vout3p out3_p 0 {vdd/2}
 
+* The inner nodes are those of the xschem netlist of build/views/mirror_*_cascode_core.sch as
+* drawn on 2026-12-24. x4 is the diode branch's unit drain and x5 out1's unit drain, with XM19
+* the unit and XM32 its cascode. The script misses if a Vds or a sweep shows that these names
+* mean something else.
 .control
 option reltol=1e-6
 let misses = 0
 let step = 1m
 let tol = 0.005
 
+* VDD 3.0 and 3.3 V
 foreach tag 30 33
   let vdd_v = $tag / 10
   alterparam vdd = $&vdd_v
   reset
   let imid = floor(vdd_v / 2 / step + 0.5)
 
-  * ---- operating point at VDD/2: nodes and out1's devices
+  * OPERATING POINT AT VDD/2
   op
   let ok = 1
   let vds_u = 1e99
@@ -132,7 +104,8 @@ foreach tag 30 33
     echo "p_casc_vov_v_vdd$tag = $&p_casc_vov_v"
   end
 
-  * ---- n: sweep out1 over 0 .. VDD, walk down from VDD/2
+  * N WINDOW
+  * sweep out1 over 0 .. VDD, walk down from VDD/2
   dc vout1n 0 $&vdd_v $&step
   let vs = 1e99
   let vs = v(out1_n)
@@ -170,7 +143,8 @@ foreach tag 30 33
     end
   end
 
-  * ---- p: sweep out1 over 0 .. VDD, walk up from VDD/2
+  * P WINDOW
+  * sweep out1 over 0 .. VDD, walk up from VDD/2
   dc vout1p 0 $&vdd_v $&step
   let vs = 1e99
   let vs = v(out1_p)

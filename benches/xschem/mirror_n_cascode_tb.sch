@@ -5,11 +5,7 @@ V {}
 S {}
 E {}
 T {mirror_n_cascode_tb: ratio error, unit error and output resistance of mirror_n_cascode} -500 -260 0 0 0.5 0.5 {}
-T {The same circuit as benches/mirror_n_cascode.sp, which signoff runs; the measurement is benches/measure/mirror.ctl.} -500 -210 0 0 0.3 0.3 {}
-T {It prints ratio_err_pct (max 0.5 %), unit_err_pct (its 40-sample sigma max 1.5 %) and rout_mohm (min 1000 Mohm, stretch).} -500 -188 0 0 0.3 0.3 {}
-T {Iin = 1 uA, bias 1 uA, every output held at VDD/2 by its source voutN, whose current is the output current.} -500 -166 0 0 0.3 0.3 {}
-T {iin and ibias push 1 uA from vdd into the cell; the outputs sink.} -500 -144 0 0 0.3 0.3 {}
-T {The cell symbol is build/views/CELL.sym (make views): put build/views on XSCHEM_LIBRARY_PATH to open it.} -500 -122 0 0 0.3 0.3 {}
+T {Same circuit as benches/mirror_n_cascode.sp. The cell symbol is in build/views (make views), which must be on XSCHEM_LIBRARY_PATH.} -500 -210 0 0 0.3 0.3 {}
 C {mirror_n_cascode.sym} 500 0 0 0 {name=xdut}
 N 350 -40 300 -40 {lab=vss}
 C {devices/lab_pin.sym} 300 -40 0 0 {name=l1 sig_type=std_logic lab=vss}
@@ -61,7 +57,7 @@ C {devices/gnd.sym} 320 360 0 0 {name=l20 lab=GND}
 C {devices/code_shown.sym} -500 480 0 0 {name=SETUP only_toplevel=true
 format="tcleval( @value )"
 value="
-* for a run from xschem: models, supply and temperature (signoff supplies its own)
+* for a run from xschem only
 .lib cornerMOShv.lib mos_tt
 .param vdd=3.3
 .temp 37
@@ -69,7 +65,7 @@ value="
 C {devices/code_shown.sym} 100 480 0 0 {name=MEASURE only_toplevel=true
 format="tcleval( @value )"
 value="
-* what the measurement needs to know, as in the deck, then the measurement itself
+* cell description and measurement
 .csparam out_sinks = 1
 .csparam n_out = 3
 .csparam ratio_in = 1

@@ -1,18 +1,8 @@
 #!/usr/bin/env bash
-# tests/bench/run.sh -- tests of the mirror measurement, benches/measure/mirror.ctl.
-#
-# Each case builds a deck from a real bench deck (benches/mirror_n_cascode.sp or
-# benches/mirror_p_cascode.sp, less its title line) under a models-free header (.param vdd=3.3,
-# .temp 37, the planted .params) with a behavioural fixture in place of the cell
-# (tests/cases/mirror_fixture*.sp), and runs ngspice -b on it, one thread, from a folder of its
-# own. The deck finds the control file as signoff's runs do: through sourcepath = the repo root.
-# The printed figures are checked against a hand calculation (in the comments of each case).
-#
-# Prints one line per case: PASS name, FAIL name: reason, or MISS name: reason (a known miss that
-# stays listed and does not fail). Exit 0 if no FAIL, else 1.
-# Needs ngspice on PATH. Does not depend on HOME or on the current folder.
 
 set -u
+
+# SETUP
 cd "$(dirname "$0")/../.." || exit 1
 root=$PWD
 fails=0
@@ -25,6 +15,8 @@ mkdir -p build || { echo "FAIL setup: cannot make build/"; exit 1; }
 work=$(mktemp -d "$root/build/bench-test.XXXXXX") || { echo "FAIL setup: no temp folder under build/"; exit 1; }
 trap 'rm -rf "$work"' EXIT
 mkdir -p "$work/init" "$work/home"
+
+# The decks include mirror.ctl by its path from the repository root, as in a sign-off run.
 cat > "$work/init/.spiceinit" <<EOF
 set num_threads=1
 set numdgt=10
@@ -37,10 +29,11 @@ for f in "$fixture" "$no_out3" benches/mirror_n_cascode.sp benches/mirror_p_casc
     [ -f "$f" ] || { echo "FAIL setup: $f is missing"; exit 1; }
 done
 
-# run NAME CELL FIXTURE "E1 E2 E3 ROUT TRAP [VDD]" [SED-EXPRESSION]
-# Writes $work/NAME/{deck.sp,log,rc}: the bench deck of CELL (n or p) with FIXTURE in place of
-# the cell, the planted values as .params (VDD 3.3 unless given), and the optional sed edit
-# applied to the deck's body.
+# HELPERS
+
+# run NAME CELL FIXTURE "E1 E2 E3 ROUT TRAP [VDD]" [SED-EDIT]
+# The bench deck runs below a title and .params of its own, with the fixture in place of the
+# cell, so no models are needed.
 run() {
     local name=$1 cell=$2 fix=$3 edit=${5:-}
     local e1 e2 e3 rout trap vdd
@@ -62,8 +55,7 @@ run() {
      echo $? > rc)
 }
 
-# figure NAME FIGURE: the value printed as "FIGURE = value", or nothing (and status 1) unless
-# it was printed exactly once
+# figure NAME FIGURE, printed exactly once
 figure() {
     local lines
     lines=$(grep -E "^$2 = " "$work/$1/log")
@@ -71,7 +63,7 @@ figure() {
     printf '%s\n' "$lines" | sed -e "s/^$2 = //"
 }
 
-# near GOT WANT TOL [rel]: |GOT - WANT| <= TOL (or <= TOL x |WANT| with rel); fails on a non-number
+# near GOT WANT TOL [rel]
 near() {
     awk -v g="$1" -v w="$2" -v t="$3" -v r="${4:-}" 'BEGIN {
         if (g !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/) exit 1
@@ -80,15 +72,14 @@ near() {
         exit !(d <= lim) }'
 }
 
-# above GOT LIMIT / below GOT LIMIT
+# above GOT LIMIT, below GOT LIMIT
 above() { awk -v g="$1" -v l="$2" 'BEGIN { exit !(g > l) }'; }
 below() { awk -v g="$1" -v l="$2" 'BEGIN { exit !(g < l) }'; }
 
 pass() { echo "PASS $1"; }
 fail() { echo "FAIL $1: $2"; fails=$((fails + 1)); }
 
-# expect NAME CELL "E1 E2 E3 ROUT" RATIO UNIT ROUT_MOHM [VDD]: a clean run that prints the
-# three figures: ratio and unit within 1e-4 percentage points, rout within 1 %
+# expect NAME CELL "E1 E2 E3 ROUT" RATIO UNIT ROUT_MOHM [VDD]
 expect() {
     local name=$1 cell=$2 planted=$3 want_ratio=$4 want_unit=$5 want_rout=$6
     run "$name" "$cell" "$fixture" "$planted 0 ${7:-}"
@@ -107,7 +98,7 @@ expect() {
     return 0
 }
 
-# void NAME: the run printed no figure, printed an Error line and exited non-zero
+# void NAME
 void() {
     local name=$1 log=$work/$1/log rc
     rc=$(cat "$work/$name/rc")
@@ -122,12 +113,13 @@ void() {
     fi
 }
 
-R=2e9   # planted output resistance, ohm: 2000 Mohm
+# CASES
+R=2e9   # ohm
 
 for c in n p; do
-    # 1. Just past and just under the 0.5 % limit, on out3 (ratio 4):
-    #    I3 = 4 x (1 + 0.0051) x Iin  ->  |I3 / (4 Iin) - 1| = 0.0051 -> 0.51 %; out1, out2 exact,
-    #    so ratio_err_pct = 0.51, unit_err_pct = 0. With -0.0049: |-0.0049| -> 0.49 %.
+    # RATIO LIMIT
+    # Planted on out3 (ratio 4) with out1 and out2 exact, so ratio_err_pct is 0.51 or 0.49 and
+    # unit_err_pct is 0.
     if expect "${c}_ratio_just_past" $c "0 0 0.0051 $R" 0.51 0 2000; then
         above "$GOT_RATIO" 0.5 && pass "${c}_ratio_just_past" || fail "${c}_ratio_just_past" "$GOT_RATIO does not read past 0.5"
     fi
@@ -135,47 +127,43 @@ for c in n p; do
         below "$GOT_RATIO" 0.5 && pass "${c}_ratio_just_under" || fail "${c}_ratio_just_under" "$GOT_RATIO does not read under 0.5"
     fi
 
-    # 2. The worst output, unequal errors in both orders:
-    #    e = (+0.45 %, +0.1 %, -0.2 %): worst |e| is out1 -> 0.45 (a pick of out3 would read 0.2);
-    #    e = (-0.2 %, +0.1 %, +0.45 %): worst is out3 -> 0.45 (a pick of out1 would read 0.2).
-    #    unit_err_pct = e1 x 100: +0.45 and -0.2.
+    # WORST OUTPUT
+    # The largest error sits on out1, then on out3. Picking the wrong output would read 0.2.
     expect "${c}_worst_on_out1" $c "0.0045 0.001 -0.002 $R" 0.45 0.45 2000 && pass "${c}_worst_on_out1"
     expect "${c}_worst_on_out3" $c "-0.002 0.001 0.0045 $R" 0.45 -0.2 2000 && pass "${c}_worst_on_out3"
 
-    # 3. The sign of unit_err_pct: I1 = (1 + e1) x Iin -> (I1 / Iin - 1) x 100 = e1 x 100,
-    #    +0.003 -> +0.3, -0.003 -> -0.3; ratio_err_pct = |e1| x 100 = 0.3.
+    # SIGN OF THE UNIT ERROR
     expect "${c}_unit_sign_plus" $c "0.003 0 0 $R" 0.3 0.3 2000 && pass "${c}_unit_sign_plus"
     expect "${c}_unit_sign_minus" $c "-0.003 0 0 $R" 0.3 -0.3 2000 && pass "${c}_unit_sign_minus"
 
-    # 4. rout: out1 carries (V - VDD/2) / R on top of its mirrored current, so over VDD/2 +- 0.1 V
-    #    dI = 0.2 V / R and dV / dI = R: 2e9 ohm -> 2000 Mohm, and 5e10 ohm -> 50000 Mohm.
+    # OUTPUT RESISTANCE
     expect "${c}_rout_2000" $c "0 0 0 2e9" 0 0 2000 && pass "${c}_rout_2000"
     expect "${c}_rout_50000" $c "0 0 0 5e10" 0 0 50000 && pass "${c}_rout_50000"
-    #    Either side of the 1000 Mohm limit: 990 Mohm reads under it, 1010 Mohm over it.
+    # either side of 1000 Mohm
     if expect "${c}_rout_just_under" $c "0 0 0 0.99e9" 0 0 990; then
         below "$GOT_ROUT" 1000 && pass "${c}_rout_just_under" || fail "${c}_rout_just_under" "$GOT_ROUT does not read under 1000"
     fi
     if expect "${c}_rout_just_over" $c "0 0 0 1.01e9" 0 0 1010; then
         above "$GOT_ROUT" 1000 && pass "${c}_rout_just_over" || fail "${c}_rout_just_over" "$GOT_ROUT does not read over 1000"
     fi
-    #    At VDD = 3.6 V the sweep follows VDD/2 = 1.8 V: the same planted values read the same.
+    # sweep around VDD/2 at 3.6 V
     expect "${c}_vdd_3v6" $c "0.003 0 -0.004 2e9" 0.4 0.3 2000 3.6 && pass "${c}_vdd_3v6"
 
-    # 5. A missing node: the cell lacks out3, which the deck connects (ngspice refuses the
-    #    instance); and a deck without the source vout3 (out3 floats, no current to read).
+    # MISSING NODE
+    # The cell lacks out3 (ngspice refuses the instance), or the deck lacks vout3 (out3 floats).
     run "${c}_missing_node_cell" $c "$no_out3" "0 0 0 $R 0" &&
         void "${c}_missing_node_cell"
     run "${c}_missing_node_deck" $c "$fixture" "0 0 0 $R 0" '/^vout3 /d' &&
         void "${c}_missing_node_deck"
 
-    # 6. An operating point that cannot converge: fx_trap = 1 adds a node with no DC solution.
+    # NO CONVERGENCE
     run "${c}_no_convergence" $c "$fixture" "0 0 0 $R 1" &&
         void "${c}_no_convergence"
 
-    # 7. A missing or garbled control file, or a garbled description in the deck.
+    # BROKEN CONTROL FILE OR DESCRIPTION
     run "${c}_include_missing" $c "$fixture" "0 0 0 $R 0" 's|benches/measure/mirror.ctl|benches/measure/no_such.ctl|' &&
         void "${c}_include_missing"
-    head -n 60 benches/measure/mirror.ctl > "$work/truncated.ctl"
+    sed -e '/ratio_in must be a positive number/q' benches/measure/mirror.ctl > "$work/truncated.ctl"
     run "${c}_include_truncated" $c "$fixture" "0 0 0 $R 0" "s|benches/measure/mirror.ctl|$work/truncated.ctl|" &&
         void "${c}_include_truncated"
     sed -e 's|let err = (sense|let err = (sensx|' benches/measure/mirror.ctl > "$work/garbled.ctl"

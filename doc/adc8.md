@@ -1,138 +1,366 @@
-# adc8 — eight-level clockless current-multiplication converter
+# adc8
 
-**adc8 is not built yet.** No cell, schematic, layout or bench of it exists in this repository
-(`benches/study/case1_level8_lag.sp` is a schematic study of its ladder, not adc8).
-This page says how its parts must be built: the plan (`architecture.md` §1–§4) with the rules
-that issue 4's two cases added (review rows R4.1 and R4.2 in `doc/review.md`). Where this page
-and the plan differ, this page carries the later rule; the plan's own text is not changed here.
+adc8 is the eight-level clockless current-multiplication converter that digitises the
+slow-wave signal in the gastric pacing implant. It runs at 3.3 V on thick-oxide `sg13_hv_nmos`
+and `sg13_hv_pmos`. An input current of 0 … 9 µA is compared at once with eight multiples of a
+1 µA unit current, and the eight comparators give a thermometer code D1 … D8, with Dk = 1 when
+Iin > k · Iu. The circuit follows the multiplication converter of *Current Mode Analog to
+Digital Converters Based on Current Multiplication and Division Technique* (M.Sc. thesis,
+Dokuz Eylül University, 2007), Chapter 3.
+
+Nothing of adc8 is built yet. There is no library call (`gastrostim::adc8`), cell, schematic,
+layout or bench of it in the repository. What follows is what we have decided, with the study
+runs and hand calculations behind each figure. `benches/study/case1_level8_lag.sp` is a
+schematic study of its ladder, not the converter.
+
+## How it works
+
+```
+            VDD ────────────────┬──────────────┬─────────── ... ──┐
+                                │              │                  │
+   IIN ─►[n diode]──►[n out]──►[p diode]  [p copy 1]  ...    [p copy 8]     input path
+                                               │ Iin              │ Iin
+                                         N1 ───┤            N8 ───┤
+                                               │ 1·Iu             │ 8·Iu    reference ladder
+   IREF ─►[n diode + trim]════════════►[1 unit]   ...        [8 units]
+            TRIM[3:0]                          │                  │
+            VSS ───────────────────────────────┴──────── ... ─────┘
+   Nk ─► current-limited inverter ─► inverters ─► Dk
+```
+
+- **Reference ladder.** IREF enters a diode of unit devices. Level k takes k units of the same
+  common-centroid array as its current sink. Every multiple passes through one mirror stage, so
+  the error of level k is the mean of k unit errors rather than a sum of chained stage errors.
+  The thesis (section 3.2) builds each multiple from a copy of the level below. We keep that
+  form as `-ladder chain` only for a measured comparison.
+- **Input path.** IIN enters an n diode, and one n output feeds a p diode whose p copies give
+  each level its own copy of Iin. The two stages are common to all levels, so their error is a
+  gain error, which the trim removes. At its own threshold the level-k copy carries k µA, and
+  the path carries up to 9 µA. The input path therefore has its own devices sized for 9 µA, not
+  the 1 µA ladder unit (see Headroom).
+- **Comparator node.** Node Nk is the drain of the p copy and of the k-unit sink, as in the
+  bit cell of the thesis (section 3.2, Figure 3.3). Below threshold the sink wins and Nk sits
+  low. Above it the copy wins and Nk rises. An inverter chain squares it up. There is no clock
+  and no hysteresis. The first inverter is current-limited (a 1 µA p limiter), so that a node
+  resting near its trip point cannot dominate the supply current.
+- **Clamp.** Each Nk is clamped from below by an n source follower from VDD whose gate is on a
+  bias line, `vclamp`. The node then moves a few tenths of a volt around its threshold instead
+  of swinging to the rail, and the sink's cascodes stay saturated (see The clamp).
+- **Trim.** A 4-bit binary trim scales the unit current on the reference diode side, so that
+  T8 lands on 8 µA whatever IREF and the converter's own gain error make of it (see Trim).
+
+### Mirror styles
+
+`-style basic | cascode | wilson` sets the reference ladder's mirror, and `wilson` is the
+default.
+
+- `cascode` is a wide-swing (low-voltage) cascode with its own bias branch, as in the library's
+  `mirror_n_cascode`. The stacked cascode of the thesis (section 3.3, Figure 3.8) leaves no
+  room at 3.0 V (see Headroom).
+- `wilson` puts the improved Wilson of the thesis (section 3.4, Figure 3.12) on the reference
+  diode. Its diode stack x biases the cascode of every ladder output, and its line p drives
+  every unit's gate.
+- The input path is basic in `basic` and a wide-swing cascode in `cascode` and `wilson`. A
+  Wilson stack of two Vsg does not fit under 3.3 V at 9 µA (one 2/10 p device alone needs
+  2.54 V at 8 µA, see Headroom), and the thesis (section 3.4) notes that the improved Wilson
+  cannot serve the multi-output input network either.
+- Cascode units have a size of their own (`gastrostim::mirror -wc WC -lc LC`). A cascode sets
+  no ratio, and a short one carries far less channel charge. The candidate is W/L = 3/1 under
+  3/10 units, and the whole-ladder ramp bench settles it.
+- The ladder's cascodes stay on the Wilson's x, and x gets a compensation capacitor. With the
+  cascodes elsewhere the Wilson loop oscillates, and without the capacitor it rings (see
+  Speed).
 
 ## Ports
 
-| port | direction | what it carries |
+| port | direction | carries |
 |---|---|---|
-| VDD, VSS | supply | 3.3 V (3.0 … 3.6 V for `vdd_shift`) |
-| IIN | input current | 0 … 9 µA sunk by the converter; V(IIN) ≤ 2.3 V at 9 µA (`input_compliance`) |
-| IREF | input current | **1 µA ± 10 %**, sunk by the converter, from the bias block (below) |
-| TRIM0 … TRIM3 | static logic in | 4-bit trim code, 3.3 V levels; TRIM3 is the MSB |
-| D1 … D8 | logic out | thermometer code; Dk = 1 when Iin > k · Iu |
+| VDD, VSS | supply | 3.3 V (3.0 … 3.6 V for the supply shift) |
+| IIN | input current | 0 … 9 µA, sunk by the converter. V(IIN) ≤ 2.3 V at 9 µA |
+| IREF | input current | 1 µA ± 10 %, sunk by the converter, from the bias block |
+| TRIM0 … TRIM3 | static logic input | trim code, 3.3 V levels, TRIM3 is the MSB |
+| D1 … D8 | logic output | thermometer code, Dk = 1 when Iin > k · Iu |
 
-No other pin and no ideal element inside the block.
+There is no other pin and no ideal element inside the block. The limit on V(IIN) leaves room
+for the front end's current source from VDD. The benches print V(IIN), since an ideal source
+would hide a starved input path.
 
-### IREF tolerance at the port (R4.2)
+IREF's ± 10 % is the tolerance that the bias block must meet. The bias block states none yet,
+so we assume 10 % until it does. If it states another tolerance, the trim below is worked out
+again by the same rule.
 
-IREF = 1 µA ± t with **t = 10 %**. This is the tolerance the bias block must meet. The bias block
-states no tolerance yet, so 10 % is assumed here until it does. If it states another t, the trim
-below is worked out again with the same rule.
+## Trim
 
-## Trim: range and step for the IREF tolerance (R4.2)
+The trim scales the unit current by f(c) = 1 + s · (c − 7) for code c = 0 … 15, with step
+s = 3 % and f = 1 at code 7. Codes 1 … 14 give f = 0.82 … 1.21, and codes 0 and 15 give 0.79
+and 1.24. A higher code gives a larger unit current and so a higher T8. The search must end on
+codes 1 … 14 (`trim_headroom`) with |T8 − 8 µA| ≤ 0.25 LSB (`full_scale`).
 
-The trim scales the unit current Iu by f(c) = 1 + s · (c − c0), where c is the code (0 … 15), s
-is the step and c0 is the code where f = 1. The trim currents come from a scaled copy of IREF
-(§4.4), so s is a fixed fraction of IREF. The level-8 gain error before trim is the product of
-IREF's error δI (|δI| ≤ t) and the converter's own error δc (|δc| ≤ a = 7.4 %: 3σ = 6.4 % from
-§4.4, plus 1 % between corners). The search needs a factor f_n = 1 / ((1 + δI)(1 + δc)), which
-lies in:
+### Range
 
-    f_min = 1 / ((1 + t)(1 + a))        f_max = 1 / ((1 − t)(1 − a))        R = f_max − f_min
+Before the trim, the level-8 gain is off by IREF's error δI (|δI| ≤ 10 %) and by the
+converter's own error δc. We take |δc| ≤ a = 7.4 %, a 3σ of 6.4 % plus 1 % between corners.
+By hand, the reference diode against the mean of eight units, the input path's n pair and its
+p pair, each at the 1.25 % pair rule, add to σ = 2.0 % (3σ = 6.0 %). The cascode cells' ratio
+error is 0.013 % or less at tt, ss and ff (`doc/cells/mirror_n_cascode.md`), so 1 % between
+corners is a generous allowance. The search needs the factor f_n = 1/((1 + δI)(1 + δc)). By hand:
 
-The centred search (input 8 µA + ½ step) ends on code c with f(c) within −1 … 0 steps of
-f_n (1 + s/2). So it stays on codes 1 … 14 (`trim_headroom`) and lands within ±½ step
-(`full_scale`) exactly when
+| IREF tolerance | f_n | range | s ≥ range/14 |
+|---|---|---|---|
+| 0 | 0.931 … 1.080 | 14.9 % | 1.06 % |
+| 5 % | 0.887 … 1.137 | 25.0 % | 1.79 % |
+| 10 % | 0.847 … 1.200 | 35.3 % | 2.52 % |
+| 15 % | 0.810 … 1.271 | 46.1 % | 3.29 % |
 
-    f(1) − s/2 ≤ f_min    and    f(14) + s/2 ≥ f_max,    which needs  s ≥ R / 14.
+Keeping the nearer of two neighbouring codes, codes 1 … 14 serve f_n from f(1) − s/2 = 0.805
+to f(14) + s/2 = 1.225. That covers 0.847 … 1.200 with 4.2 % to spare below and 2.5 % above.
+Code 7 rather than 8 is nominal because 1/(1 − x) lies further from 1 than 1/(1 + x).
 
-The residual is then r ∈ [−(½ + e) · 8s, +½ · 8s] LSB, where e is the trim DAC's worst step error
-as a fraction of a step. It must hold `full_scale` (±0.25 LSB). Through the term (k/8) · r it
-also enters the INL budget of §4.1: 3σ(T7 − 7) + (7/8)|r| ≤ 0.5 LSB, with 3σ ≈ 0.27 LSB.
+Our first trim had a 2 % step with code 8 nominal. On codes 1 … 14 it gives f = 0.86 … 1.12,
+which allows IREF only −4.4 % … +9.5 %. With IREF 10 % low and the converter 6.4 % low, the
+search ends on code 15 and T8 = 8 × 0.90 × 0.936 × 1.14 = 7.68 µA, −0.32 LSB (review row R4.2
+in `doc/design_review.rst`).
 
-Hand figures, with a = 7.4 % (the numbers of the rule above; nothing was simulated for them):
+### Search
 
-| t (IREF) | f_min … f_max | R | s ≥ R/14 | ½ step at level 8 |
-|---|---|---|---|---|
-| 0 | 0.931 … 1.080 | 14.9 % | 1.06 % | 0.04 LSB |
-| 5 % | 0.887 … 1.137 | 25.0 % | 1.79 % | 0.07 LSB |
-| 10 % | 0.847 … 1.200 | 35.3 % | 2.52 % | 0.10 LSB |
-| 15 % | 0.810 … 1.271 | 46.1 % | 3.29 % | 0.13 LSB |
+Every bench that measures the converter runs the same search first, from one shared control
+file, and prints the chosen code as `trim_code`.
 
-Take the plan's trim: s = 2 %, c0 = 8, so codes 1 … 14 give f = 0.86 … 1.12. It serves
-f_n = 0.85 … 1.13 only. That leaves IREF −4.4 % … +9.5 %. This is the issue's case: IREF 10 % low
-and the converter 6.4 % low need f_n = 1.187. The search then ends on code 15 (f = 1.14), where
-T8 = 8 × 0.90 × 0.936 × 1.14 = 7.68 µA, −0.32 LSB. It misses `full_scale` and `trim_headroom`.
+1. IIN is held at 8 µA, and a 4-step successive approximation runs on TRIM, MSB first. Each
+   step sets its bit and keeps it if D8 = 1 (T8 below the input, so the unit current is too
+   small). This ends on the largest code c with T8 below 8 µA.
+2. T8 is bisected at code c and at code c + 1, and the code whose T8 is nearer 8 µA is kept.
 
-**Requirement on adc8 (t = 10 %):**
-- step **s = 3 %** of the unit current, with **f = 1 at code 7** (c0 = 7). Then codes 1 … 14 give
-  f = 0.82 … 1.21, and codes 0 and 15 give 0.79 and 1.24. The needed f_n = 0.847 … 1.200 is
-  covered, with 4.2 % to spare below and 2.5 % above, beyond the ½ step;
-- the search's input is 8 µA + ½ step = **8.12 µA** (not 8.08);
-- the trim DAC's worst step is within **±¼ step** (e ≤ 0.25, σ of a step ≤ 1/12 step). Then
-  r ∈ [−0.18, +0.12] LSB against ±0.25, and the INL budget is ≈ 0.27 + 0.16 = 0.43 LSB against 0.5.
-  With e = 0.5 the residual would reach −0.24 LSB, and INL ≈ 0.48 LSB, too close;
-- if the bias block states t ≤ 5 %, then s = 2 % with c0 = 7 is enough (f = 0.88 … 1.14 on codes
-  1 … 14). Code 8 as the nominal code (the plan) is off-centre in either case, because
-  1/(1 − x) lies further from 1 than 1/(1 + x).
+The search uses `alterparam` and `reset` in one ngspice run, so a Monte Carlo sample keeps its
+mismatch throughout. At level 8 one step moves T8 by 8 · s · IREF · (1 + δc). That is 0.24 LSB
+at nominal, 0.28 LSB at IREF 1.1 µA with the converter 7.4 % high, and 0.35 LSB if that step is
+also ¼ step long. The residual r is at most half of the real step, so |r| ≤ 0.18 LSB against
+± 0.25 LSB. A fixed search input (8 µA plus half a nominal step) cannot do this. At IREF
+1.1 µA it can leave r as low as −0.23 LSB (review row R5.3).
 
-## Sizes
+With the trim bits reversed in the circuit, the successive approximation can end only on the
+physical codes 0, 1, 3, 7 and 15, and the next code it tries lies far from them. A Monte Carlo
+sample that needs code 5 or 10 then misses T8 by two steps or more, so a planted fault
+`trim_bits_reversed` must fail `full_scale_mc`.
 
-- **Ladder units:** sg13_hv_nmos W = 3 µm, L = 10 µm (30 µm² ≥ 20 µm²; pair σ ≤ 1.25 %, §4.1), at
-  1 µA. Level k uses k units of one common-centroid array.
-- **Cascode units (R4.1): a size of their own.** A cascode unit sets no ratio, so it does not need
-  the matching area of a ladder unit. Its channel charge is what the node must move at the
-  threshold (below). The library call therefore takes the cascode unit's W and L apart from the
-  ladder unit's (`gastrostim::mirror -wc WC -lc LC`, in the library since issue 4). Candidate: W = 3 µm, L = 1 µm. That is about 12× less channel charge than
-  3/10, and it stays in saturation at 1 µA. The ladder ramp bench below picks the size.
-- **Cascode gate line (R4.1):** the ladder's cascode gates must not hang on the improved Wilson's
-  input node (x) as the plan draws it, unless the ladder ramp bench below shows every level
-  within budget that way. On x, the channel charge that each level releases as it trips flows
-  into x. The Wilson loop passes it on to the sink gate line p, and p raises every unit's
-  current while the ramp climbs. In the case 1 study this made the lag grow with k, up to
-  1.1 LSB at level 8 even with 3/1 cascodes, and 0.80 LSB with 20 pF on x and on p. With x held
-  it was 0.46 LSB. Bias the cascode gates from a line of their own, held stiff (a branch of its
-  own, decoupling, or both), and print p's kick in the ramp bench. This changes what the plan
-  calls the wilson style, so it is to be settled in the plan before adc8 is drawn.
-- **Input path:** its own devices, sized for 9 µA (§1, DR1); one gate line for the p diode and
-  eight p copies.
+### Trim DAC
 
-## Speed budget with the channel charge (§4.5 extended, R4.1)
+A 3 % step is 30 nA. Built from 1 µA units in series, the LSB alone would take 33 units and the
+four bits about 60, so the trim currents come from a scaled copy of IREF instead. A small
+ratioed mirror has binary outputs, which hv MOS switches at low Vds connect into the reference
+diode. TRIM0 … TRIM3 are static. The DAC must be monotonic, with every step within ± ¼ step of
+nominal. With code 7 nominal most searches end on the 7→8 carry, the binary DAC's worst step,
+so the σ of that step itself must be 1/12 step or less. For a binary DAC whose bit errors scale
+with the square root of the weight, that asks σ(MSB) ≤ 0.06 step (by hand, σ(7→8) is
+1.37 · σ(MSB)).
 
-For level k on a ramp of slope s = 0.9 µA/µs:
+## The clamp
 
-    lag_k = √(2 · s · Q_k) + s · C_g / g_m + (bias-line term)  ≤  0.4 LSB
-    Q_k  = C_node · ΔV_node  +  k · (ΔQ_ch + C_src · ΔV_src)
+The clamp is one n follower a level, drain on VDD, gate on `vclamp`, source on Nk. It sources
+the deficit k · Iu − Iin of every level above the input and nothing once the level trips. Near
+its threshold, where it matters, the deficit is small and the node rests near the follower's
+1 nA point. The first inverter trips just above that point, set by a device that tracks the
+clamp over corners, so the node moves only about 0.15 … 0.2 V to trip.
 
-- ΔQ_ch: the channel charge that one cascode unit gives up between deep triode (node low) and
-  saturation at the trip point, ≈ Cox·W·L · (vgt_triode − ⅔ vgt_sat).
-- C_src · ΔV_src: the source node's own junction and overlap charge.
-- The bias-line term: the shift of Iu while x and p are kicked. It must be measured; it is not
-  computed here.
+Operating points of a 1/1 `sg13_hv_nmos` follower with its gate at 2.0 V and its drain at
+3.0 V (`benches/study/headroom_op.sp` at ss, tt and ff, ngspice-45, 37 °C, 2026-12-24):
 
-Figures of the case 1 study (tt, 37 °C, schematic; `doc/study-case1-cascode-charge.md`):
-- ΔQ_ch = 94 fC a unit for W/L = 3/10 and 7.6 fC for 3/1.
-- C_node · ΔV_node = 36 fC, with 27 fF of fixed capacitance at the node.
-- So Q_8 = 0.80 pC, a lag of 1.20 LSB by hand (1.16 simulated), for 3/10, and Q_8 = 0.11 pC,
-  0.44 LSB by hand (0.42 simulated), for 3/1.
+| corner | source at 1 nA | source at 8 µA |
+|---|---|---|
+| ss | 1.24 V | 0.80 V |
+| tt | 1.28 V | 0.85 V |
+| ff | 1.33 V | 0.91 V |
 
-The plan's budget (C·ΔV ≲ 45 fC) holds only with the cascode charge small. Even then level 8 sits
-at 0.43 LSB in the whole-ladder run with held bias lines. Getting it under 0.4 LSB is part of
-the design, through the cascode size, the node's swing and the p copy's drain.
+In the clamped ladder probe (see Speed), the nodes rest at 1.06 V (level 1) down to 0.86 V
+(level 8) with no input. In the study's level-8 slice, the cascodes are saturated from
+N8 = 1.04 V, so at the threshold every cascode of the sink is saturated. The probe's inverter
+is still the study's, which trips at 1.76 V, so the node moves about 0.5 V there. `vclamp` is a
+bias line that the tripping levels kick, so the ramp bench prints it with x and p.
 
-## Benches that must run for these rules
+## Budgets
 
-- **Ladder ramp bench (before layout), R4.1:** the whole ladder at schematic level, with all
-  eight levels, each level's k units under their own cascodes, the real bias network (every
-  unit's gate on x and p, no ideal bias source), one input gate line, and the array's wiring
-  capacitance estimated from the drawn placement. Inputs: ramp 0.9 µA/µs; lag of each level
-  against the DC sweep of the same netlist, at tt, ss and ff. Limit: ≤ 0.4 LSB at every level.
-  Print x's and p's kick at each crossing. One level alone does not show the bias-line term;
-  level 8 with the other levels idle underestimates it. The slice bench of the plan's step 3
-  runs the same ramp at level 8 with all eight units.
-- **Saw bench (after layout):** `saw.tran_dc_max_lsb` and `saw.missing_codes` on the extracted
-  netlist, as the specification says.
-- **IREF at both ends of its tolerance, R4.2:** the DC bench, with the same trim search first,
-  runs with IREF = 0.9 µA and IREF = 1.1 µA at every corner and in the 40 Monte Carlo samples.
-  It prints `t8_err_lsb` and `trim_code`, and these must hold `full_scale` and `trim_headroom`.
-  The saw and supply benches run at both ends at tt. In the project's own configuration these
-  are rows with `at = {iref = ["0.9u", "1.1u"]}` (the deck's IREF source reads `{iref}`). They
-  can be written when adc8 and its benches exist, and until then the case stands on the pending
-  list. They add about 2 × (5 + 40) DC runs to a sign-off; count them in `doc/flow-times.md`.
-- **Trim DAC bench:** its step and monotonicity at tt and in Monte Carlo (DR7), with the worst
-  step against ±¼ step.
+### Mismatch
+
+A 1:1 pair of 3/10 n units at 1 µA has σ = 1.20 % over seeds 1 … 400, and a p pair 0.50 %
+(`benches/study/unit_pair_sigma.sp`, 2026-12-24, in `doc/cells/mirror_n_cascode.md`). One
+device's own σ is then σu = 1.20 %/√2 = 0.85 %. After the trim,
+Tk − k = k · (εk − ε8) + (k/8) · r, where εk is the relative error of level k (the mean of k
+units plus its input copy). By hand, with every input copy at σu,
+
+    σ(T7 − 7) ≈ 7 · σu · √(1/7 + 1 + 1/8 + 1) ≈ 0.09 LSB
+
+and the worst of 280 draws (40 samples × 7 levels) is about 3σ + (7/8) · 0.18 ≈ 0.27 + 0.16 =
+0.43 LSB against 0.5. The margin is thin. The input copies count once in every level and are
+the cheapest place to buy it back, because a copy's σ at k µA counts k times.
+
+- Ladder units have at least 20 µm² of gate and a pair σ of 1.25 % or less. 3/10 (30 µm²) is
+  4 % under that line at 400 seeds, and 2/10 sits on it.
+- Input-path copies are held to the same σ at 8 µA, where it counts eight times.
+- The library's own cells are held to 1.5 % (`signoff/mirrors.limits.toml`).
+
+### Headroom
+
+Each node Nk must sit, at its threshold, where both its sink and its copy are saturated, and
+that window must hold the first inverter's trip point. The window is computed at the level's
+own current (k µA in the sink and in the copy), and the input path at 9 µA. 3.0 V at ss is the
+tightest case.
+
+- **Ladder side, wide-swing cascode.** The n cascode cell at 1 µA holds its current within
+  0.5 % down to 0.41 V at tt and ss, 3.0 and 3.3 V (`benches/study/mirror_window.sp`,
+  `doc/cells/mirror_n_cascode.md`).
+- **Stacked cascode (thesis Figure 3.8).** By hand from the cells' operating points at ss
+  (unit Vgs 0.90 V, Vsg 1.21 V) and their thresholds at tt (0.64 V and 0.90 V), the n side
+  needs 2Vgs − Vt ≈ 1.16 V and the p side allows up to VDD − (2Vsg − |Vtp|) ≈ 1.48 V at
+  3.0 V. That leaves about 0.3 V at 1 µA, less at the upper levels' currents, and no room for
+  the trip point, so we do not use it.
+- **Input path.** A 2/10 p unit would need Vsg = 2.54 V at 8 µA at ss. A 20/2 p device needs
+  0.94 V at 9 µA (ss, 3.0 V). Both come from one-device operating points
+  (`benches/study/headroom_op.sp` at ss, ngspice-45, 37 °C, 2026-12-24). The input path uses
+  short, wide devices of that kind.
+- **Input compliance.** In a wide-swing cascode V(IIN) is about one Vgs of the input device.
+  In the n cascode cell at 1 µA it is 0.85 V (tt) and 0.90 V (ss). At 9 µA it must stay at
+  2.3 V or less, and `dc.vin_max_v` shows it at every corner and sample.
+- **Trip point.** In the study the first inverter trips at N8 = 1.76 V and the level-8
+  cascodes are saturated from 1.04 V, so the trip point lies inside the window. The clamped
+  design moves the trip point down to just above the clamp's 1 nA point (1.24 … 1.33 V).
+
+Each style's window is computed by hand and checked by a DC run of the cell before its layout
+is drawn, and the numbers go in the cell's note.
+
+### Supply
+
+By hand at IIN = 8.5 µA, counting every branch as if it were fed from VDD:
+
+| branch | current |
+|---|---|
+| ladder (each level draws k · Iu, from its copy or through its clamp) | 36 µA |
+| input path, two diodes at Iin | 17 µA |
+| IREF branch | 1 µA |
+| cascode, Wilson and clamp bias | 10 µA or less |
+| first inverters, 8 × 1 µA limiter | 8 µA or less |
+| later inverters at rest | about 0 |
+| total | about 72 µA |
+
+We aim at 80 µA or less, against the specification's 150 µA, to leave room for the Monte Carlo
+spread.
+
+### Speed
+
+The sawtooth climbs at s = 0.9 µA/µs. Past a threshold, the node's net current starts at zero
+and grows as s · t, so node Nk lags by the time it needs to gather the charge Q_k that takes it
+to the trip point. The input gate line and the bias lines add their own terms:
+
+    lag_k = √(2 · s · Q_k) + s · C_g / gm + (bias-line term)
+    Q_k   = C_node · ΔV_node + k · (ΔQ_ch + C_src · ΔV_src)
+
+ΔQ_ch is what one cascode unit gives up between its state below threshold and the trip point.
+The bias-line term has no formula here and is measured. The ramp bench holds every level to
+0.3 LSB or less, which leaves part of `tran_vs_dc`'s 0.5 LSB for mismatch and the extracted
+wiring. Figures:
+
+- Unclamped, level 8 with ideal bias lines (`benches/study/case1_level8_lag.sp`, tt,
+  `doc/study-case1-cascode-charge.md`): 27 fF at the node swinging 1.35 V gives 36 fC, and
+  ΔQ_ch = 94 fC a unit for 3/10 cascodes and 7.6 fC for 3/1. Level 8 lags 1.20 LSB by hand and
+  1.16 LSB simulated for 3/10, and 0.44 and 0.42 LSB for 3/1.
+- The input gate line holds nine 20/2 p devices of 97 fF each, with gm = 15.6 µS at 1 µA
+  (operating point, `benches/study/input_gate_op.sp`, tt, 3.3 V, 37 °C, 2026-12-24). The term
+  is 0.05 LSB at level 1 and smaller above, where the line carries more current.
+- With the Wilson's own lines, each level that trips pushes its cascodes' charge into x, and
+  the Wilson loop lifts p for every later level. 1 mV on p moves T8 by about 0.05 LSB.
+- Clamped, the cascodes keep their charge and the node moves from near the clamp's 1 nA point
+  to the trip point. With the study's inverter that is about 0.48 V, so Q ≈ 27 fF × 0.48 V ≈
+  13 fC and √(2 · s · Q) ≈ 0.15 LSB by hand. A trip point just above the clamp's 1 nA point
+  cuts the swing to 0.15 … 0.2 V.
+
+A copy of the study deck, `benches/study/clamp_probe.sp`, adds one 1/1 n follower a level from
+VDD, gate on an ideal 2.0 V line, to the whole ladder. It keeps the Wilson's own x and p, with no
+decoupling and no wiring (ngspice-45, tt, 37 °C, 3.3 V, 2026-12-24, 46 s). Lag in LSB:
+
+| ladder | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| 3/1 cascodes, unclamped | 0.35 | 0.41 | 0.51 | 0.62 | 0.74 | 0.86 | 0.99 | 1.11 |
+| 3/1 cascodes, clamped | 0.22 | 0.20 | 0.21 | 0.23 | 0.25 | 0.28 | 0.31 | 0.33 |
+| 3/10 cascodes, clamped | 0.24 | 0.29 | 0.36 | 0.43 | 0.47 | 0.49 | 0.47 | 0.41 |
+
+The unclamped row repeats the study's figures to the digit. The clamp left every DC threshold
+in place to 0.02 nA. In the clamped 3/1 ladder, x is kicked by 6 mV and p by 3.6 mV at level
+8's crossing, so the bias-line term still grows with k. Levels 7 and 8 sit above 0.3 LSB, and
+the lower trip point and the x capacitor must bring them under it.
+
+**Bias lines.** Our first answer to the kick was a cascode gate line of its own, held stiff,
+off the Wilson's x. That makes the Wilson oscillate. The Wilson with 3/10 units, 3/1 top
+devices and 36 units on p, with the cascodes on an ideal line, was stepped from IREF 1.00 µA to
+1.02 µA (`benches/study/wilson_bias_step.sp` with `online=0`, tt, ss and ff, ngspice-45,
+37 °C, 3.3 V, 2026-12-24). The unit current oscillates between 0.85 and 1.25 µA with a period
+of 231 … 243 ns at tt, ss and ff, and does not die out. With the cascodes on x (`online=1`) it
+overshoots by 97 … 100 % and still rings 9 µs later. With 1 pF from x to VSS
+(`cx=1p online=1`) the overshoot is 4.1 … 5.2 % and the current settles within 1 % in 1.1 µs.
+So the cascodes stay on x, and x gets a capacitor sized by the IREF step bench for 10 %
+overshoot or less and 1 % settling within 2 µs at tt, ss and ff.
+
+**Wiring.** Out1 of the extracted `mirror_n_cascode` carries 27 fF over a cell 157 µm long,
+about 0.2 fF a µm (a Magic `extract all` of the cell drawn by `cells/mirrors.tcl`,
+2026-12-24, not kept). A ladder of about 160 slots under LU.b's 20 µm tie distance is about
+400 µm long, so a node that spans it would carry 80 … 100 fF and lag about 0.5 LSB at level 8
+by hand. Two layout rules follow.
+
+- The cascodes of level k are placed beside its comparator, not in the unit array. The long
+  wires from the units then land on the cascode sources, which the clamp keeps still.
+- Nk carries 30 fF of wiring or less.
+
+The stretch row `settle` (a fixed ½ LSB overdrive) needs Q/0.5 µA + C_g/gm ≤ 500 ns. With
+13 fC and 56 ns that is about 80 ns by hand.
+
+### Area
+
+`mirror_n_cascode` as drawn by `cells/mirrors.tcl` is 156.9 µm × 30.7 µm = 4,811 µm² with its
+ring, for 52 device slots (8 units, 8 cascodes, 6 bias units and dummies), about 90 µm² a slot
+(`mirror_n_cascode.area_um2` of `signoff run signoff/mirrors.toml`, 2026-12-24).
+`mirror_p_cascode` is 159.6 µm × 36.1 µm = 5,757 µm² (`mirror_p_cascode.area_um2`). The
+ladder needs 36 units, 36 short cascodes, the reference, trim and bias devices (about 60) and
+dummies, about 160 slots or 0.015 mm² at that density. The input path (nine 20/2 p devices with
+their cascodes and the n pair), eight comparators of about eight small devices each, the rings
+and the routing are not estimated from a drawing yet. We aim at 0.03 mm² or less against the
+specification's 0.05 mm², and the ladder's slot count is the lever.
+
+### Flow time
+
+One full adc8 sign-off runs these benches (counts from `signoff/adc8.limits.toml`):
+
+| bench | runs | what the runs are |
+|---|---|---|
+| dc | 90 | 5 corners, 40 samples, 5 for the order fault, 40 for the trim fault |
+| dc at IREF 0.9 and 1.1 µA | 90 | the trim search and a bisection of T8 only, about 20 operating points each |
+| saw | 50 | 5 corners, 40 samples, 5 for the open-unit fault |
+| supply | 45 | 5 corners, 40 samples |
+| vdd | 15 | 5 corners × 3 supplies |
+| step | 5 | 5 corners |
+
+No run time of adc8 is measured, since it does not exist. The short forms are sized so that a
+DC run (a 50 nA sweep with bisection, about 250 operating points) takes 8 s or less and a saw
+run (one reset and one 11 µs ramp) 40 s or less. At 40 s the saw runs alone take 33
+CPU-minutes, so the saw bench is timed on the first extracted netlist before its 50 runs enter
+CI. We aim at 50 CPU-minutes or less for adc8 and 5 for the mirrors, which use under one
+(`doc/flow-times.md`), so that CI on two cores ends within 40 minutes, inside its 60-minute
+limit. CI signs off the default style (`wilson`) fully. The other styles are signed off outside
+CI unless the measured times let CI carry them too.
+
+## Benches that must run
+
+None of these exists yet. Thresholds are taken on a rising input, Tk being the input current
+at which Dk crosses VDD/2, and every figure uses the code that the trim search chose for that
+run.
+
+| bench | what it shows | where it runs |
+|---|---|---|
+| DC with trim search | T1 … T8 from a 50 nA sweep, each crossing bisected to 5 nA or better. Prints dnl, inl, order errors, `t8_err_lsb`, `trim_code`, `vin_max_v` | IREF 1.0 µA at 5 corners and 40 samples. IREF 0.9 and 1.1 µA (search and T8 only) at 5 corners and 40 samples |
+| saw | codes 0 … 8 each held for 100 ns or more on the rising ramp of a 100 kHz sawtooth 0 → 9 µA, started from an operating point at 9 µA so that the reset edge comes first. Largest difference between each threshold on the ramp and in DC, in the same run | extracted netlist, 5 corners and 40 samples |
+| supply | current into VDD alone with IIN at (k + ½) µA, k = 0 … 8 | 5 corners and 40 samples |
+| step | time from a 1-LSB step across Tk, rising and falling, to Dk past VDD/2 | 5 corners (stretch) |
+| vdd | spread of each Tk at VDD 3.0, 3.3 and 3.6 V, trim fixed at its 3.3 V code | 5 corners (stretch) |
+| whole-ladder ramp | every level's lag on a 0.9 µA/µs ramp against the DC sweep of the same netlist, and the kicks on x, p and `vclamp`. All eight levels, the real bias network, one input gate line, the wiring capacitance of a drawn placement. Every level 0.3 LSB or less | schematic, tt, ss and ff, 3.0 and 3.3 V, before the converter's layout is drawn |
+| trim DAC | every step and monotonicity, worst step within ± ¼ step, σ of the 7→8 step 1/12 step or less | tt and 40 samples |
+| IREF step of the Wilson bias | IREF 1.00 → 1.02 µA with the ladder's load on p and x. Overshoot 10 % or less, 1 % settling within 2 µs | tt, ss and ff, schematic and extracted |
+
+The decks are plain ngspice with `.control` scripts that print `name = value`, and each
+measurement lives once, in a control file under `benches/measure/`.
