@@ -72,7 +72,14 @@ proc gastrostim::schematic::sch_text {desc} {
 
 proc gastrostim::schematic::about {desc} {
     switch -- [dict get $desc kind] {
-        mirror {return "[dict get $desc style] mirror of [dict get $desc dev] units W=[dict get $desc w]u L=[dict get $desc l]u, cascode units W=[dict get $desc wc]u L=[dict get $desc lc]u, ratio {[dict get $desc ratio]}, [dict get $desc dummies] dummy a row end"}
+        mirror {
+            set upper ""
+            switch -- [dict get $desc style] {
+                cascode {set upper ", cascode units W=[dict get $desc wc]u L=[dict get $desc lc]u"}
+                wilson  {set upper ", upper units W=[dict get $desc wc]u L=[dict get $desc lc]u"}
+            }
+            return "[dict get $desc style] mirror of [dict get $desc dev] units W=[dict get $desc w]u L=[dict get $desc l]u$upper, ratio {[dict get $desc ratio]}, [dict get $desc dummies] dummy a row end"
+        }
         array {return "array of [dict get $desc dev] units W=[dict get $desc w]u L=[dict get $desc l]u, groups {[dict get $desc groups]}, [dict get $desc pattern]"}
         ring {return "[dict get $desc type] ring around [dict get $desc around]"}
         default {return [dict get $desc kind]}

@@ -156,7 +156,7 @@ proc uses {path} {
     return [llength [regexp -all -inline -line {^use } $t]]
 }
 
-test counts-per-style "unit, cascode, bias and dummy counts of each style" -body {
+test counts-per-style "unit, upper, bias and dummy counts of each style" -body {
     set d [fresh]
     set out {}
     # 13 columns: 2 dummy rows of 13, 1 dummy at each end of 2 rows, 26 + 4 = 30 dummies
@@ -164,11 +164,55 @@ test counts-per-style "unit, cascode, bias and dummy counts of each style" -body
     lappend out cascode [roles cc] [uses [file join $d cc.mag]]
     gastrostim::array -units 8 -dummies 1 -name aa
     lappend out array [roles aa] [uses [file join $d aa.mag]]
-    # basic and wilson are not drawn yet
-    lappend out basic [failure {gastrostim::mirror -style basic -name bb}]
-    lappend out wilson [failure {gastrostim::mirror -style wilson -name ww}]
+    # 10 columns: 2 dummy rows of 10, 1 dummy at each end of the unit row, 20 + 2 = 22 dummies
+    gastrostim::mirror -style basic -ratio {1 1 2 4} -dummies 1 -name bb
+    lappend out basic [roles bb] [uses [file join $d bb.mag]]
+    # 10 columns: 2 dummy rows of 10, 1 dummy at each end of 2 rows, 20 + 4 = 24 dummies
+    gastrostim::mirror -style wilson -ratio {1 1 2 4} -dummies 1 -name ww
+    lappend out wilson [roles ww] [uses [file join $d ww.mag]]
     set out
-} -result {cascode {unit 8 cascode 8 bias 6 dummy 30} 52 array {unit 8 cascode 0 bias 0 dummy 2} 10 basic {gastrostim::mirror: -style basic is not drawn yet (only cascode is)} wilson {gastrostim::mirror: -style wilson is not drawn yet (only cascode is)}}
+} -result {cascode {unit 8 cascode 8 bias 6 dummy 30} 52 array {unit 8 cascode 0 bias 0 dummy 2} 10 basic {unit 8 cascode 0 bias 0 dummy 22} 30 wilson {unit 8 cascode 8 bias 0 dummy 24} 40}
+
+test counts-no-dummies "without dummies: basic is one row of units, wilson two rows, no dummy" -body {
+    fresh
+    gastrostim::mirror -style basic -ratio {1 3} -dummies 0 -name b0
+    gastrostim::mirror -style wilson -ratio {1 3} -dummies 0 -name w0
+    list [roles b0] [llength [dict get $gastrostim::desc(b0) rows]] [roles w0] [llength [dict get $gastrostim::desc(w0) rows]]
+} -result {{unit 4 cascode 0 bias 0 dummy 0} 1 {unit 4 cascode 4 bias 0 dummy 0} 2}
+
+# drain gate source of every unit and upper device, by group, from the description
+proc terminals {cell} {
+    set out {}
+    foreach row [dict get $gastrostim::desc($cell) rows] {
+        foreach slot [dict get $row slots] {
+            if {[dict get $slot role] ni {unit cascode}} continue
+            set dside [expr {[dict exists $slot drain] ? [dict get $slot drain] : "left"}]
+            set sside [expr {$dside eq "left" ? "right" : "left"}]
+            set t [list [dict get $slot role] [dict get $slot group] [dict get $slot $dside] [dict get $slot gate] [dict get $slot $sside]]
+            if {$t ni $out} {lappend out $t}
+        }
+    }
+    return [lsort $out]
+}
+
+test wilson-topology "improved Wilson: Q1 (q, p) under the diode Q3 (iin, iin, q); Q2 the diode on p under Q4 (out1, iin, p); every other output's units on p under uppers on iin (row 2 0 1 2)" -body {
+    fresh
+    gastrostim::mirror -style wilson -dev sg13_hv_nmos -ratio {1 1 2} -dummies 0 -name wt
+    terminals wt
+} -result {{cascode 0 iin iin q} {cascode 1 out1 iin p} {cascode 2 out2 iin x0} {cascode 2 out2 iin x3} {unit 0 q p vss} {unit 1 p p vss} {unit 2 x0 p vss} {unit 2 x3 p vss}}
+
+test basic-topology "basic: the diode branch's units on iin, each output's drains on its pin, every gate on iin" -body {
+    fresh
+    gastrostim::mirror -style basic -dev sg13_hv_pmos -ratio {2 1} -dummies 0 -name bt
+    terminals bt
+} -result {{unit 0 iin iin vdd} {unit 1 out1 iin vdd}}
+
+test wilson-ports "the Wilson and basic cells have no ibias port" -body {
+    fresh
+    gastrostim::mirror -style wilson -ratio {1 1 2 4} -name wp
+    gastrostim::mirror -style basic -dev sg13_hv_pmos -ratio {1 1 2 4} -name bp
+    list [dict get $gastrostim::desc(wp) ports] [dict get $gastrostim::desc(bp) ports]
+} -result {{vss iin out1 out2 out3} {vdd iin out1 out2 out3}}
 
 test counts-dummies-2 "two dummies a row end: 2 x (2 + 8 + 3 + 2) + 2 x 2 x 2 = 38 dummies" -body {
     fresh
@@ -323,19 +367,25 @@ test identical-calls "two identical calls give identical geometry and identical 
     set out
 } -result {1 1 1}
 
-test mirror-spec-cells-exist "cells/mirrors.tcl draws the mirror cells by name, each ringed cell holding its core" -body {
+test mirror-spec-cells-exist "cells/mirrors.tcl draws the six mirror cells by name, each ringed cell holding its core" -body {
     set d [fresh]
     set ::env(GASTROSTIM_VIEWS) $d
     gastrostim::output $d
     source [file join $::root cells mirrors.tcl]
     set out {}
-    foreach c {mirror_n_cascode mirror_p_cascode} {
-        foreach e {mag sch sym} {lappend out [file exists [file join $d $c.$e]] [file exists [file join $d ${c}_core.$e]]}
-        set f [open [file join $d $c.mag]]; set t [read $f]; close $f
-        lappend out [regexp -line "^use ${c}_core " $t]
+    foreach side {n p} {
+        foreach style {basic cascode wilson} {
+            set c mirror_${side}_$style
+            set ok 1
+            foreach e {mag sch sym} {
+                if {![file exists [file join $d $c.$e]] || ![file exists [file join $d ${c}_core.$e]]} {set ok 0}
+            }
+            set f [open [file join $d $c.mag]]; set t [read $f]; close $f
+            lappend out $c [expr {$ok && [regexp -line "^use ${c}_core " $t]}] [dict get $gastrostim::desc(${c}_core) style]
+        }
     }
     set out
-} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {mirror_n_basic 1 basic mirror_n_cascode 1 cascode mirror_n_wilson 1 wilson mirror_p_basic 1 basic mirror_p_cascode 1 cascode mirror_p_wilson 1 wilson}
 
 # BAD OPTIONS AND VALUES
 
@@ -376,6 +426,13 @@ set bad {
     array-w-below  {gastrostim::array -units 4 -w 0.2}                   {gastrostim::array: -w 0.2 is below 0.3 um, the least width of sg13_hv_nmos in the kit}
     array-l-stub   {gastrostim::array -units 4 -l 0.5}                   {gastrostim::array: -l 0.5 is below 0.64 um, the least length whose gate stub keeps the kit's Metal2 space of 0.21 um}
     array-l-over   {gastrostim::array -units 4 -dev sg13_hv_pmos -l 12}  {gastrostim::array: -l 12 is above 10 um, the greatest length of sg13_hv_pmos in the kit}
+    basic-wc       {gastrostim::mirror -style basic -wc 3 -name x}       {gastrostim::mirror: -wc and -lc size the upper row, which -style basic has not}
+    basic-lc       {gastrostim::mirror -style basic -lc 1 -name x}       {gastrostim::mirror: -wc and -lc size the upper row, which -style basic has not}
+    basic-bias     {gastrostim::mirror -style basic -bias 4 -name x}     {gastrostim::mirror: -bias sets the cascode's bias stack, which -style basic has not}
+    wilson-bias    {gastrostim::mirror -style wilson -bias 6 -name x}    {gastrostim::mirror: -bias sets the cascode's bias stack, which -style wilson has not}
+    wilson-lc-stub {gastrostim::mirror -style wilson -lc 0.6 -name x}    {gastrostim::mirror: -lc 0.6 is below 0.64 um, the least length whose gate stub keeps the kit's Metal2 space of 0.21 um}
+    wilson-ratio   {gastrostim::mirror -style wilson -ratio {1} -name x} {gastrostim::mirror: -ratio needs the diode branch and at least one output, not '1'}
+    basic-w-kit    {gastrostim::mirror -style basic -w 10.5 -name x}     {gastrostim::mirror: -w 10.5 is above 10 um, the greatest width of sg13_hv_nmos in the kit}
 }
 foreach {id script message} $bad {
     test bad-$id "bad option or value fails with one line naming it and writes no file: $script" -body {

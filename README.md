@@ -29,8 +29,8 @@ BENCH=mirror_n_cascode CORNER=ss` (one bench on the extracted netlist, for desig
 
 | part | state |
 |---|---|
-| `lib/gastrostim/` | the Tcl package: `array`, `mirror -style cascode`, `ring`; `basic` and `wilson` stop with "not drawn yet", `adc8` with "not written yet" |
-| `cells/mirrors.tcl` | `mirror_n_cascode` and `mirror_p_cascode` (ratio {1 1 2 4}, one dummy, ringed) |
+| `lib/gastrostim/` | the Tcl package: `array`, `mirror -style basic\|cascode\|wilson`, `ring`; `adc8` stops with "not written yet" |
+| `cells/mirrors.tcl` | the six mirror cells `mirror_{n,p}_{basic,cascode,wilson}` (ratio {1 1 2 4}, one dummy, ringed) |
 | `cells/bounds.tcl` | cells at the least and greatest unit sizes the library draws, held to DRC and LVS in the mirrors' sign-off |
 | `benches/` | one ngspice deck per mirror cell, the measurement in `benches/measure/mirror.ctl`, studies |
 | `signoff/mirrors.toml` | the sign-off of the mirror and bound cells against `signoff/mirrors.limits.toml` |
@@ -56,7 +56,7 @@ error.
 
 | call | options (default) | draws |
 |---|---|---|
-| `gastrostim::mirror` | `-style cascode`, `-dev sg13_hv_nmos`, `-w 3 -l 10`, `-wc -lc` (W and L), `-ratio {1 1 2 4}`, `-dummies 1`, `-pattern centroid`, `-bias 6`, `-name`, `-replace` | a wide-swing cascode mirror. The first ratio entry is the diode branch, the others are outputs, in units. Cascode units are WC x LC. The bias stack is K units in series from `ibias` to the rail. Ports: the rail (`vss` or `vdd`), `iin`, `ibias`, `out1` ... `outN`. `basic` and `wilson` are not drawn yet. |
+| `gastrostim::mirror` | `-style cascode`, `-dev sg13_hv_nmos`, `-w 3 -l 10`, `-wc -lc` (W and L), `-ratio {1 1 2 4}`, `-dummies 1`, `-pattern centroid`, `-bias 6` (cascode only), `-name`, `-replace` | a ratioed mirror on one array. The first ratio entry is the diode branch, the others are outputs, in units. `basic`: one row of units, gates on `iin`. `cascode`: a wide-swing cascode, cascode units WC x LC over the units, a bias stack of K units in series from `ibias` to the rail. `wilson`: the improved Wilson, upper devices WC x LC over the units, the diode branch's upper device on `iin`, output 1 the Wilson's own output, every further output under an upper device on `iin`. Ports: the rail (`vss` or `vdd`), `iin`, `ibias` (cascode only), `out1` ... `outN`. |
 | `gastrostim::array` | `-units N`, `-groups {n0 n1 ...}` (one group), `-pattern centroid`, `-dummies 1`, `-dev`, `-w -l`, `-name`, `-replace` | N units in one row, group k with its gates on `g<k>` and drains on `d<k>`, sources on the rail |
 | `gastrostim::ring` | `-type ptap\|ntap`, `-around CELL`, `-net` (vss or vdd), `-space 1.5`, `-name`, `-replace` | a new cell holding CELL and a closed tap ring, CELL's ports in place, the ring strapped to the port of its net |
 | `gastrostim::array::offsets CELL` | | each group's centroid offset from the array's centre, in pitches |
