@@ -4,6 +4,8 @@ export PDK := ihp-sg13g2
 BLOCK ?= mirrors
 BENCH ?=
 CORNER ?= tt
+RUNS ?=
+SEED ?= 1
 BUILD := build
 VIEWS := $(BUILD)/views
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -13,7 +15,7 @@ XHOME := $(abspath $(BUILD))/xschem-home
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELL_SCRIPTS := cells/mirrors.tcl cells/bounds.tcl
 
-.PHONY: views gds signoff sim test mc cace lvs-kit ringcheck datasheet clean
+.PHONY: views gds signoff sim mc test cace lvs-kit ringcheck datasheet clean
 
 views:
 	@test -f $(MAGICRC) || { echo "views: the kit's Magic rc file $(MAGICRC) is missing"; exit 1; }
@@ -43,10 +45,15 @@ sim: views
 	@test -n "$(BENCH)" || { echo "sim: name the bench, BENCH=..."; exit 1; }
 	signoff sim signoff/$(BLOCK).toml $(BENCH) --corner $(CORNER)
 
+mc: views
+	@test -n "$(BENCH)" || { echo "mc: name the bench, BENCH=..."; exit 1; }
+	@test -n "$(RUNS)" || { echo "mc: give the number of samples, RUNS=..."; exit 1; }
+	bash tools/mc.sh signoff/$(BLOCK).toml $(BENCH) $(RUNS) $(SEED)
+
 test:
 	bash tests/run
 
-mc cace lvs-kit ringcheck datasheet:
+cace lvs-kit ringcheck datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

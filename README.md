@@ -21,9 +21,15 @@ Both need Magic 8.3, xschem, ngspice, KLayout, netgen and the IHP SG13G2 kit in 
 help`). Only a last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list, which is not a sign-off.
 
-Other targets: `make views`, `make gds BLOCK=mirrors`, and `make sim BLOCK=mirrors
-BENCH=mirror_n_cascode CORNER=ss` (one bench on the extracted netlist, for design work). `make mc`,
-`make cace`, `make lvs-kit`, `make ringcheck` and `make datasheet` are not built yet and say so.
+Other targets:
+- `make views` and `make gds BLOCK=mirrors`.
+- `make sim BLOCK=mirrors BENCH=mirror_n_cascode CORNER=ss` runs one bench on the extracted
+  netlist, for design work.
+- `make mc BLOCK=mirrors BENCH=mirror_n_basic RUNS=400 [SEED=1]` runs more mismatch samples of a
+  bench at tt on the extracted netlist (seeds SEED … SEED+RUNS−1, one ngspice thread a run) and
+  prints the mean, σ and worst of each figure. It is a study, not a gate. Over seeds 1 … 40 it
+  gives the sign-off's own σ.
+- `make cace`, `make lvs-kit`, `make ringcheck` and `make datasheet` are not built yet and say so.
 
 ## What is here
 
