@@ -116,6 +116,13 @@ test centroid-offsets-drawn "a drawn mirror reports the offsets of its groups, i
     gastrostim::array::offsets cc
 } -result {-0.5 0.5 0.0 0.0}
 
+test centroid-offsets-styles "basic and wilson mirrors report the same offsets as the pattern, {1 1 2 4} and, pattern 2 0 1 2, {1 1 2}" -body {
+    fresh
+    gastrostim::mirror -style basic -ratio {1 1 2 4} -name ob
+    gastrostim::mirror -style wilson -dev sg13_hv_pmos -ratio {1 1 2} -name ow
+    list [gastrostim::array::offsets ob] [gastrostim::array::offsets ow]
+} -result {{-0.5 0.5 0.0 0.0} {-0.5 0.5 0.0}}
+
 test centroid-offsets-hand "offsets of 3 2 3 0 1 3 2 3 by hand: group 0 at 3 -> 3-3.5 = -0.5; group 3 at 0 2 5 7 -> 3.5-3.5 = 0" -body {
     gastrostim::array::centroids {3 2 3 0 1 3 2 3} 4
 } -result {-0.5 0.5 0.0 0.0}
@@ -322,6 +329,16 @@ test files-per-call "each call writes CELL.mag, CELL.sch, CELL.sym (and the kit'
     }
     list $out [llength [lsearch -all -glob $fs sg13_hv_nmos_*.mag]]
 } -result {{1 1 1 1 1 1 1 1 1} 2}
+
+test files-per-call-styles "a basic call writes its three files and two device cells (gate contact below and above); a wilson with short uppers adds two more" -body {
+    set d [fresh]
+    gastrostim::mirror -style basic -dev sg13_hv_pmos -ratio {1 1} -name bf
+    set basic [files $d]
+    gastrostim::mirror -style wilson -dev sg13_hv_pmos -w 3 -l 10 -wc 3 -lc 1 -ratio {1 1} -name wf
+    set all [files $d]
+    list [lsearch -all -inline -glob $basic bf.*] [llength [lsearch -all -glob $basic sg13_hv_pmos_*.mag]] \
+         [lsearch -all -inline -glob $all wf.*] [llength [lsearch -all -glob $all sg13_hv_pmos_*.mag]]
+} -result {{bf.mag bf.sch bf.sym} 2 {wf.mag wf.sch wf.sym} 4}
 
 test names-counter "without -name, a counter per kind names the cells: mirror0, array0, ring0 (the README's calls)" -body {
     fresh

@@ -10,6 +10,10 @@ drive, a short description of the cell and the include of the one measurement, `
 |---|---|---|---|---|
 | `mirror_n_cascode.sp` | `mirror_n_cascode vss iin ibias out1 out2 out3`, ratio {1 1 2 4} | iin and ibias each sink 1 µA pushed in from vdd, and out1 … out3 sink from vout1 … vout3 at VDD/2 | `ratio_err_pct`, `unit_err_pct`, `rout_mohm` | `n_cascode_ratio` (≤ 0.5 % at every corner), `n_cascode_mc` (σ ≤ 1.5 % over 40 samples), `n_cascode_rout` (≥ 1000 MΩ, stretch) |
 | `mirror_p_cascode.sp` | `mirror_p_cascode vdd iin ibias out1 out2 out3`, ratio {1 1 2 4} | iin and ibias each source 1 µA into a sink to ground, and out1 … out3 source into vout1 … vout3 at VDD/2 | `ratio_err_pct`, `unit_err_pct`, `rout_mohm` | `p_cascode_ratio` (≤ 0.5 % at every corner), `p_cascode_mc` (σ ≤ 1.5 % over 40 samples), `p_cascode_rout` (≥ 1000 MΩ, stretch) |
+| `mirror_n_basic.sp` | `mirror_n_basic vss iin out1 out2 out3`, ratio {1 1 2 4} | iin sinks 1 µA pushed in from vdd, and out1 … out3 sink from vout1 … vout3 at VDD/2 | `ratio_err_pct`, `unit_err_pct`, `rout_mohm` | `n_basic_ratio` (≤ 2 % at every corner), `n_basic_mc` (σ ≤ 1.5 % over 40 samples), `n_basic_rout` (≥ 100 MΩ, stretch) |
+| `mirror_p_basic.sp` | `mirror_p_basic vdd iin out1 out2 out3`, ratio {1 1 2 4} | iin sources 1 µA into a sink to ground, and out1 … out3 source into vout1 … vout3 at VDD/2 | `ratio_err_pct`, `unit_err_pct`, `rout_mohm` | `p_basic_ratio` (≤ 2 %), `p_basic_mc` (σ ≤ 1.5 %), `p_basic_rout` (≥ 100 MΩ, stretch) |
+| `mirror_n_wilson.sp` | `mirror_n_wilson vss iin out1 out2 out3`, ratio {1 1 2 4} | as `mirror_n_basic.sp` | `ratio_err_pct`, `unit_err_pct`, `rout_mohm` | `n_wilson_ratio` (≤ 0.5 %), `n_wilson_mc` (σ ≤ 1.5 %), `n_wilson_rout` (≥ 1000 MΩ, stretch) |
+| `mirror_p_wilson.sp` | `mirror_p_wilson vdd iin out1 out2 out3`, ratio {1 1 2 4} | as `mirror_p_basic.sp` | `ratio_err_pct`, `unit_err_pct`, `rout_mohm` | `p_wilson_ratio` (≤ 0.5 %), `p_wilson_mc` (σ ≤ 1.5 %), `p_wilson_rout` (≥ 1000 MΩ, stretch) |
 
 Each figure is printed as `name = value`:
 
@@ -21,8 +25,9 @@ Here Ij is the current of output j in the cell's own direction (into the pin for
 for a p cell), Iin is the DC value of the source iin, and r0, rj are the units of the diode branch
 and of output j.
 
-`xschem/mirror_*_cascode_tb.sch` draw the same two benches for a run from xschem. signoff does not
-read them.
+`xschem/mirror_*_tb.sch` draw the same six benches for a run from xschem. signoff does not read
+them. `tests/bench/xschem.sh` netlists each one and requires the same sources and instance as its
+deck.
 
 ## Measurement control file
 
