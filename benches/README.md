@@ -61,6 +61,7 @@ and the deck then exits with status 1.
 | `input_gate_op.sp` | gm and gate capacitance of one 20/2 p input device, diode-connected at 1 µA (tt, 3.3 V) | `gm_us`, `cgg_ff` | `doc/adc8.md` (speed), `doc/study-case1-cascode-charge.md` (hand calculation) |
 | `wilson_bias_step.sp` | IREF step from 1.00 to 1.02 µA at 1 µs on the ladder's improved Wilson (3/10 units, 3/1 top devices) with 36 units on p, the cascode gates on x (`online=1`) or on an ideal line at x's DC value (`online=0`), and `cx` from x to VSS (3.3 V) | `vx0_v`, `i0_ua`, `ifinal_ua`, `imax_ua`, `imin_late_ua` and `imax_late_ua` (8 … 10 µs), `overshoot_pct`, `settle_1pct_us` and `last_cross_us` (from the step), `period_ns` | `doc/adc8.md` (bias lines) |
 | `clamp_probe.sp` | the whole ladder of `case1_level8_lag.sp` with 3/1 cascodes and no clamp, and with 3/1 or 3/10 cascodes and a 1/1 n clamp follower on every node (gate on an ideal 2.0 V line): every level's node at Iin = 0, DC threshold, lag on the 0.9 µA/µs ramp and bias-line kicks (tt, 3.3 V) | `S_levelK_vnode_iin0_v`, `S_levelK_tdc_ua`, `S_levelK_lag_lsb`, `S_levelK_x_kick_mv`, `S_levelK_p_kick_mv` for S = lad_c1, lad_c1_cl, lad_c10_cl | `doc/adc8.md` (clamp, speed) |
+| `ro_estimate.sp` | operating point of the devices behind the thesis's rout and ratio-error formulas in the six mirror cells, on their extracted netlists (`signoff extract`) with the bench's drive (tt, 3.3 V), and the slope of out1 over VDD/2 ± 10 mV. `ro_estimate_cells.sh` writes the cells and the devices found by their nets into `build/study/ro_cells.sp`, and `ro_estimate.awk` turns the figures into the estimates | `<cell>_q<k>_gm_us`, `_gmb_us`, `_gds_ns`, `_id_ua`, `_vgs_v`, `_vds_v`, `_vdsat_v` (k = 1, 2 for basic, 1 … 4 otherwise), `<cell>_vin_v`, `<cell>_vout_v`, `<cell>_rout_tangent_mohm` | `doc/study-ro-estimate.md` |
 
 `case1_level8_lag.sp` exits with status 1 by design. Its ladder with 3/10 cascodes does not trip
 level 8 below 12 µA, so the deck ends with `MISS lad_c10_level8` and `result = fail`. It takes
@@ -92,6 +93,10 @@ for c in tt ss ff; do for p in 'cx=1e-18 online=0' 'cx=1e-18 online=1' 'cx=1p on
   sed -e "s/ mos_tt\$/ mos_$c/" -e "s/^\.param cx=1e-18 online=0\$/.param $p/" benches/study/wilson_bias_step.sp \
   | ngspice -b | grep -E '^[a-z0-9_]+ = |^MISS' | sed "s/^/$c $p: /"; done; done
 ngspice -b benches/study/clamp_probe.sp
+signoff extract signoff/mirrors.toml mirror_n_basic mirror_n_cascode mirror_n_wilson mirror_p_basic mirror_p_cascode mirror_p_wilson
+bash benches/study/ro_estimate_cells.sh build/study/ro_cells.sp
+ngspice -b benches/study/ro_estimate.sp | grep -E '^[a-z0-9_]+ = |^MISS' > build/study/ro_op.txt
+awk -f benches/study/ro_estimate.awk build/study/ro_op.txt
 ```
 
 The corner loops replace the `mos_tt` section of the model library line. The seed and the unit
