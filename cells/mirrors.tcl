@@ -14,5 +14,5 @@ gastrostim::mirror -style basic -dev sg13_hv_pmos -w 3 -l 10 -ratio {1 1 2 4} -d
 gastrostim::ring -type ntap -around mirror_p_basic_core -name mirror_p_basic
 gastrostim::mirror -style cascode -dev sg13_hv_pmos -w 3 -l 10 -ratio {1 1 2 4} -dummies 1 -name mirror_p_cascode_core
 gastrostim::ring -type ntap -around mirror_p_cascode_core -name mirror_p_cascode
-gastrostim::mirror -style wilson -dev sg13_hv_pmos -w 3 -l 10 -wc 3 -lc 1 -ratio {1 1 2 4} -dummies 1 -name mirror_p_wilson_core
+gastrostim::mirror -style wilson -dev sg13_hv_pmos -w 3 -l 10 -wc 6 -lc 7 -ratio {1 1 2 4} -dummies 1 -name mirror_p_wilson_core
 gastrostim::ring -type ntap -around mirror_p_wilson_core -name mirror_p_wilson

@@ -28,19 +28,23 @@ else
     let mirror_faults = mirror_faults + 1
   end
 end
-if not (nout ge 1 and nout le 16 and nout eq floor(nout))
+if nout ge 1 and nout le 16 and nout eq floor(nout)
+else
   echo "Error: mirror.ctl: n_out must be a whole number 1 .. 16: missing or garbled"
   let mirror_faults = mirror_faults + 1
 end
-if not (r0 gt 0 and r0 lt 1e30)
+if r0 gt 0 and r0 lt 1e30
+else
   echo "Error: mirror.ctl: ratio_in must be a positive number: missing or garbled"
   let mirror_faults = mirror_faults + 1
 end
-if not (iin_a gt 0 and iin_a lt 1e30)
+if iin_a gt 0 and iin_a lt 1e30
+else
   echo "Error: mirror.ctl: no input current: the source iin is missing or not positive"
   let mirror_faults = mirror_faults + 1
 end
-if not (abs(vmid) lt 1e30)
+if abs(vmid) lt 1e30
+else
   echo "Error: mirror.ctl: the source vout1 is missing"
   let mirror_faults = mirror_faults + 1
 end
@@ -52,11 +56,11 @@ if mirror_faults eq 0
   while j le nout
     let rj = 1e99
     let rj = ratio_out$&j
-    if not (rj gt 0 and rj lt 1e30)
+    if rj gt 0 and rj lt 1e30
+      let gain[j - 1] = rj / r0
+    else
       echo "Error: mirror.ctl: ratio_out$&j must be a positive number: missing or garbled"
       let mirror_faults = mirror_faults + 1
-    else
-      let gain[j - 1] = rj / r0
     end
     let j = j + 1
   end
@@ -78,7 +82,8 @@ if mirror_faults eq 0
     echo "Error: mirror.ctl: the DC sweep did not converge at all three points (node out1 missing?)"
     let mirror_faults = mirror_faults + 1
   else
-    if not (abs(vsweep[0] - vlo) le 1e-6 and abs(vsweep[1] - vmid) le 1e-6 and abs(vsweep[2] - vhi) le 1e-6)
+    if abs(vsweep[0] - vlo) le 1e-6 and abs(vsweep[1] - vmid) le 1e-6 and abs(vsweep[2] - vhi) le 1e-6
+    else
       echo "Error: mirror.ctl: the DC sweep of vout1 did not run over VDD/2 +- 0.1 V"
       let mirror_faults = mirror_faults + 1
     end
@@ -96,17 +101,12 @@ if mirror_faults eq 0
     let vj = v(out$&j)
     let ij = unitvec(3) * 1e99
     let ij = i(vout$&j)
-    if not (abs(vj[1] - vmid) le 1e-6)
-      echo "Error: mirror.ctl: node out$&j is not held at VDD/2 (node or source vout$&j missing?)"
-      let mirror_faults = mirror_faults + 1
-    else
-      if not (abs(ij[1]) lt 1e30)
-        echo "Error: mirror.ctl: no finite current in vout$&j"
-        let mirror_faults = mirror_faults + 1
-      else
+    if abs(vj[1] - vmid) le 1e-6
+      if abs(ij[1]) lt 1e30
         let err = 1e99
         let err = (sense * ij[1] / (gain[j - 1] * iin_a) - 1) * 100
-        if not (abs(err) lt 1e30)
+        if abs(err) lt 1e30
+        else
           echo "Error: mirror.ctl: the error of out$&j is not a finite number"
           let mirror_faults = mirror_faults + 1
         end
@@ -116,7 +116,13 @@ if mirror_faults eq 0
         if j eq 1
           let unit_err = err
         end
+      else
+        echo "Error: mirror.ctl: no finite current in vout$&j"
+        let mirror_faults = mirror_faults + 1
       end
+    else
+      echo "Error: mirror.ctl: node out$&j is not held at VDD/2 (node or source vout$&j missing?)"
+      let mirror_faults = mirror_faults + 1
     end
     let j = j + 1
   end
@@ -126,17 +132,18 @@ if mirror_faults eq 0
   let i1 = unitvec(3) * 1e99
   let i1 = i(vout1)
   let di = i1[0] - i1[2]
-  if not (abs(di) gt 0 and abs(di) lt 1e30)
+  if abs(di) gt 0 and abs(di) lt 1e30
+    let rout = (vsweep[2] - vsweep[0]) / di / 1e6
+  else
     echo "Error: mirror.ctl: the current of out1 does not change over the sweep: rout not finite"
     let mirror_faults = mirror_faults + 1
-  else
-    let rout = (vsweep[2] - vsweep[0]) / di / 1e6
   end
 end
 
 * RESULT
 if mirror_faults eq 0
-  if not (abs(worst) lt 1e30 and abs(unit_err) lt 1e30 and abs(rout) lt 1e30)
+  if abs(worst) lt 1e30 and abs(unit_err) lt 1e30 and abs(rout) lt 1e30
+  else
     echo "Error: mirror.ctl: a figure is not a finite number"
     let mirror_faults = mirror_faults + 1
   end

@@ -8,18 +8,19 @@ What we found:
 
 - The output resistance follows from the small-signal model once every term is kept. With gmb
   the estimate lies within 0.6 % of the bench for the basic and cascode cells and the n Wilson,
-  and 2.5 % above it for the p Wilson. Against the slope of out1 at VDD/2 (± 10 mV) all six lie
-  within 0.35 %, so the rest is the bench's secant over VDD/2 ± 0.1 V.
+  and 5.4 % above it for the p Wilson. Against the slope of out1 at VDD/2 (± 10 mV) five cells
+  lie within 0.31 % and the p Wilson within 0.73 %, so the rest is the bench's secant over
+  VDD/2 ± 0.1 V.
 - The short forms that the thesis ends on fall well short. Eq. 3.7's r_ds4·r_ds2·g_m4 is 23 % (n)
-  and 29 % (p) below the cascode cells, mostly because it drops g_mb4. Eq. 3.9 is 60 % (n) and 87 % (p)
-  below the Wilson cells. A factor of two comes from its r_in = r_ds1, while the bench's iin is
-  ideal. The rest is g_mb3 and, in the p Wilson, the 3/1 upper devices, whose g_m is 2.8 times
-  the units'.
+  and 29 % (p) below the cascode cells, mostly because it drops g_mb4. Eq. 3.9 is 60 % (n) and
+  75 % (p) below the Wilson cells. A factor of two comes from its r_in = r_ds1, while the bench's
+  iin is ideal. The rest is g_mb3 and, in the p Wilson, the 6/7 upper devices, whose g_m is 1.58
+  times the units'.
 - The ratio error at VDD/2 comes from the Vds difference between out1 and the diode branch, not
   from Eq. 2.1's R_in/R_out. Eq. 2.2 reads 89 % (n) and 58 % (p) low for the basic cells, and
   Eq. 2.6 gives 5.2 (n) and 3.8 (p) times the bench's error for the cascode cells. The Vds term
   (below) has the right sign in all six cells and reads 19 to 34 % low, except for the Wilsons,
-  where it reads 5 % and 32 % high. With the mean g_ds of the diode and out1's unit the basic
+  where it reads 5 % and 108 % high. With the mean g_ds of the diode and out1's unit the basic
   cells come within 9 % (n) and 3 % (p).
 - The wide-swing cascode holds its units 45 mV (n) and 175 mV (p) above Vdsat, where r_ds2 is only
   8.9 MΩ (n) and 109 MΩ (p). Its g_m2·r_ds2 is 58 (n) and 423 (p), against 1220 for the n basic's
@@ -58,7 +59,8 @@ the same term with a difference of I/g_m (0.12 V in the n basic) in place of the
 
 `signoff sim signoff/mirrors.toml CELL --corner tt` gave the bench's figures, and
 `benches/study/ro_estimate.sp` with `benches/study/ro_estimate.awk` the estimates. Both ran on
-2026-12-24 at 04:07 UTC in a copy of the repository after `make views` and `signoff extract`. At
+2026-12-24 at 05:11 UTC, as under "How to rerun", in a clone of commit 93470bf with the working
+tree of 05:07 UTC (p Wilson with 6/7 upper devices). At
 tt, ratio_err_pct equals |unit_err_pct| in all six cells, so out1 is the worst output or ties with
 it, and we compare the signed estimates with unit_err_pct.
 
@@ -71,13 +73,20 @@ Output resistance, in MΩ, with each estimate's error against the bench:
 | n cascode | 10 454 | 8 083 (Eq. 3.7) | −22.7 % | 8 083 | −22.7 % | 10 513 | +0.56 % |
 | p cascode | 256 077 | 181 630 (Eq. 3.7) | −29.1 % | 181 630 | −29.1 % | 257 406 | +0.52 % |
 | n Wilson | 68 194 | 27 129 (Eq. 3.9) | −60.2 % | 54 258 | −20.4 % | 68 501 | +0.45 % |
-| p Wilson | 207 582 | 27 912 (Eq. 3.9) | −86.6 % | 55 824 | −73.1 % | 212 678 | +2.5 % |
+| p Wilson | 486 018 | 120 212 (Eq. 3.9) | −75.3 % | 240 423 | −50.5 % | 512 495 | +5.4 % |
 
-The deck's slope of out1 over VDD/2 ± 10 mV is 149.4, 707.2, 10 484, 258 190, 68 313 and
-213 407 MΩ in the order of the table. The full form lies within 0.35 % of it in every cell. The
-bench's secant lies 0.15 to 0.8 % below the slope, and 2.8 % below it in the p Wilson. We take
-the latter to come from its 3/1 upper device, which sits only 0.34 V above Vdsat, but did not
-look further.
+The deck's slope of out1 over VDD/2 ± 10 mV is 149.4, 707.2, 10 484, 258 192, 68 304 and
+516 257 MΩ in the order of the table. The full form lies within 0.31 % of it in five cells and
+0.73 % below it in the p Wilson, which we did not look into. The bench's secant lies 0.15 to
+0.8 % below the slope, and 5.9 % below it in the p Wilson.
+
+The p Wilson's gap comes from Q4, whose Vsd at VDD/2 is only 0.25 V above its Vsdsat of 0.25 V.
+An ad hoc sweep of out1 on the extracted cell (tt, 3.3 V, reltol 1e-7, not committed) gives a
+local slope of 679 GΩ at out1 = 1.55 V and 326 GΩ at 1.75 V, while Q4's g_ds rises from 5.6 to
+11.7 nS as its Vsd falls from 0.60 to 0.40 V. The bench's secant divides 0.2 V by the current
+gained over that span, so it follows the mean output conductance and lies below the slope at the
+centre. With the 3/1 upper devices drawn before, Q4 sat 0.34 V above its Vsdsat and the gap was
+2.8 %.
 
 Ratio error, in %:
 
@@ -88,18 +97,20 @@ Ratio error, in %:
 | n cascode | 0.0114 | +0.0114 | 0.0590 (Eq. 2.6) | +417 % | +0.00764 | −33 % |
 | p cascode | 0.000294 | +0.000294 | 0.00112 (Eq. 2.6) | +281 % | +0.000194 | −34 % |
 | n Wilson | 0.000150 | −0.000150 | none | | −0.000158 | +5.4 % |
-| p Wilson | 0.000256 | −0.000256 | none | | −0.000338 | +32 % |
+| p Wilson | 0.0000851 | −0.0000851 | none | | −0.000177 | +108 % |
 
 The Vds term takes r_out at VDD/2, but g_ds falls as Vds rises (Q1 of the n basic has 12.5 nS at
 0.77 V, Q2 6.7 nS at 1.65 V), so the term misses part of the current gained between V(iin) and
 VDD/2. With the mean g_ds of Q1 and Q2 the basic cells read +0.844 % (+9.0 %) and +0.0905 %
 (+3.4 %). In the n Wilson, V(iin) = 1.758 V lies close to VDD/2 and the error is tiny. The Wilson
-and p cascode errors are below 0.0004 %, only 15 to 30 times the bench's resolution at reltol
-1e-7.
+and p cascode errors are below 0.0004 %, only 8 to 30 times the bench's resolution at reltol
+1e-7. The p Wilson's error is the smallest, about 8 times that resolution, so its Vds term at
+twice the bench's figure says little.
 
 ![rout estimated against rout from the bench, log scale](ro-estimate.png)
 
-The plot is `gnuplot doc/ro-estimate.gp` on the figures of the rout table (tt, 2026-12-24).
+The plot is `gnuplot doc/ro-estimate.gp` (gnuplot 6.0, 2026-12-24 05:30 UTC) on the figures of
+the rout table, from the run of 05:11 UTC.
 
 ## Operating point
 
@@ -119,13 +130,13 @@ From `benches/study/ro_estimate.sp` at tt, 3.3 V, 37 °C, in the device's own se
 | p basic | Q2 | 3.876 | 1.927 | 1.414 | 1.150 | 1.650 | 0.339 |
 | p cascode | Q2 | 3.864 | 1.921 | 9.144 | 1.151 | 0.515 | 0.340 |
 | p cascode | Q4 | 3.829 | 1.586 | 2.305 | 1.382 | 1.135 | 0.360 |
-| p Wilson | Q1 | 3.873 | 1.926 | 2.203 | 1.150 | 1.151 | 0.339 |
+| p Wilson | Q1 | 3.873 | 1.926 | 2.205 | 1.150 | 1.150 | 0.339 |
 | p Wilson | Q2 | 3.873 | 1.926 | 2.206 | 1.150 | 1.150 | 0.339 |
-| p Wilson | Q3 | 11.00 | 3.805 | 20.66 | 1.218 | 1.218 | 0.161 |
-| p Wilson | Q4 | 10.97 | 3.799 | 31.49 | 1.219 | 0.500 | 0.161 |
+| p Wilson | Q3 | 6.121 | 2.148 | 1.982 | 1.405 | 1.405 | 0.250 |
+| p Wilson | Q4 | 6.109 | 2.144 | 7.306 | 1.405 | 0.500 | 0.250 |
 
 The deck also prints Q1 and Q3 of the cascode cells. V(iin) from the rail is 0.772, 0.847 and
-1.758 V in the n cells and 1.150, 1.151 and 2.369 V in the p cells (basic, cascode, Wilson).
+1.758 V in the n cells and 1.150, 1.151 and 2.555 V in the p cells (basic, cascode, Wilson).
 
 ## How to rerun
 
@@ -143,9 +154,9 @@ gnuplot doc/ro-estimate.gp
 ```
 
 `ro_estimate_cells.sh` finds each device from the cell's ports (Q4 by its gate and its channel end
-on out1, Q2 under Q4, and so on) and stops unless exactly one device fits each place. The block
-took 81 s, of which the six `signoff sim` runs (each with its 40 mismatch samples) took 70 s and
-the deck 6 s. `bash tests/study/run.sh` checks the estimates against hand-worked figures, the
+on out1, Q2 under Q4, and so on) and stops unless exactly one device fits each place. A repeat of
+the block at 05:38 UTC gave the same figures and took 67 s, of which the six `signoff sim` runs
+(each with its 40 mismatch samples) took 60 s and the deck 4 s. `bash tests/study/run.sh` checks the estimates against hand-worked figures, the
 device search on a stand-in netlist and the deck on that stand-in.
 
 Not run: corners other than tt, mismatch of the estimates, other supplies and temperatures, the

@@ -129,7 +129,13 @@ Sample k runs with seed k, and σ is taken with N − 1. The 40-seed blocks are 
 | netlist | σ, seeds 1…40 | σ, seeds 1…400 | σ of the ten 40-seed blocks |
 |---|---|---|---|
 | extracted | 1.148 % | 1.154 % | 0.880 … 1.434 % |
+| extracted, `make mc` | 1.148 % | 1.154 % | 0.880 … 1.434 % |
 | schematic | 1.092 % | 1.228 % | 0.978 … 1.403 % |
+
+The `make mc` row is `bash tools/mc.sh signoff/mirrors.toml mirror_n_cascode 400 1 4` (the mc
+target on four jobs) in a clone of commit 93470bf after `make views`, 2026-12-24 04:25 UTC. Its
+blocks are taken from the per-seed figures in `build/mc/mirror_n_cascode/values.txt`. It gives
+the extracted run's figures to the digits shown.
 
 The cell's error compares out1's unit with the diode's unit, so its σ should be that of a 1:1
 pair of the same unit, 1.20 % over seeds 1…400 (table above). Both netlists differ from it by
@@ -163,6 +169,7 @@ done; done | awk -v n=$N '$2 ~ /^MISS/ {print; bad = 1; next}
        if (c[k] != n) {print "MISS " k ": " c[k] " samples of " n; bad = 1}}; exit bad}' | sort
 signoff sim signoff/mirrors.toml mirror_n_cascode --corner tt --samples 400
 signoff sim signoff/mirrors.toml mirror_n_cascode --corner tt --samples 400 --schematic
+bash tools/mc.sh signoff/mirrors.toml mirror_n_cascode 400 1 4
 ```
 
 The block took 1 min 43 s on 2026-12-24 with N = 40. N = 400 makes the pair loop about 2 min on

@@ -94,6 +94,7 @@ equal to the pair's is what the circuit should show.
 | run | σ, seeds 1…40 | σ, seeds 1…400 | σ of the ten 40-seed blocks |
 |---|---|---|---|
 | cell, extracted netlist | 0.379 % | 0.458 % | 0.379 … 0.498 % |
+| cell, extracted netlist, `make mc` | 0.379 % | 0.458 % | 0.379 … 0.498 % |
 | cell, schematic | 0.447 % | 0.506 % | 0.411 … 0.574 % |
 | 1:1 p pair of 3/10 units | 0.545 % | 0.503 % | 0.413 … 0.556 % |
 
@@ -104,6 +105,10 @@ The runs, all at tt with sample k on seed k and σ taken with N − 1:
   σ of 0.458 % over 400 samples. We repeated it in a clean copy of the repository after
   `make views` (2026-12-24 03:30 UTC, `-j 2`) and got the same value for every sample.
 - Cell, schematic: the same command with `--schematic` in that copy (2026-12-24 03:34 UTC).
+- Cell, extracted netlist, `make mc`: `bash tools/mc.sh signoff/mirrors.toml mirror_p_cascode 400
+  1 4` (the mc target on four jobs) in a clone of commit 93470bf after `make views`
+  (2026-12-24 04:25 UTC), with the blocks taken from the per-seed figures in
+  `build/mc/mirror_p_cascode/values.txt`. It gives the first row's figures to the digits shown.
 - Pair: `benches/study/unit_pair_sigma.sp` with W/L = 3/10 over seeds 1…400, one run a seed as
   in the n cell's loop (2026-12-24 03:33 UTC). Over N rather than N − 1 it gives the
   0.538 % and 0.502 % of the unit size table.
@@ -120,7 +125,9 @@ two runs correlate by −0.03). We read no circuit effect into these differences
 The loops in the n cell's note ("How to rerun") run both cells, and `mirror_window.sp` prints the p
 figures as `p_*`. The 400-sample runs are
 `signoff sim signoff/mirrors.toml mirror_p_cascode --corner tt --samples 400`, with and without
-`--schematic`.
+`--schematic`, and `bash tools/mc.sh signoff/mirrors.toml mirror_p_cascode 400 1 4`. The awk line
+in `doc/cells/mirror_n_basic.md` gives the 40-seed blocks of the last one with its file name
+changed to `mirror_p_cascode`.
 
 Not run: the sf and fs corners, other temperatures and VDD = 3.6 V, a p bias-stack study, the
 window on the extracted netlist, mismatch on the window and at corners other than tt.
