@@ -28,9 +28,14 @@ of ``signoff/pending``.
        9 µA, ss). The improved Wilson stays on the reference side, and the input path is a
        wide-swing cascode. Node windows are computed at each level's own current. V(IIN)
        must stay at or below 2.3 V at 9 µA (``input_compliance``).
-     - The comparator cell and whole-ladder ramp bench: node window and copy error at
-       k = 1 … 8 µA, ss, 3.0 and 3.3 V. ``dc.vin_max_v`` at every corner and sample.
-     - open: adc8 is not built
+     - The whole-ladder ramp bench's window decks (``benches/ladder_window_<style>.sp``) at
+       each level's own current, ss, 3.0 and 3.3 V, with the keep-alive current: the trip lies
+       1.04 V or more inside the window in ``cascode`` and ``wilson`` (0.69 V in ``basic``),
+       and copy k errs by 0.05 … 0.08 % once its 58 nA share of the keep-alive is taken out
+       (2.1 … 5.7 % in ``basic``). V(IIN) at 9 µA is 0.80 … 0.91 V at tt, ss and ff
+       (``benches/ladder_ramp_<style>.sp``). Then ``dc.vin_max_v`` at every corner and
+       sample.
+     - open: met at schematic level, adc8 is not built
    * - DR2
      - The ring check was blind to a deleted ring, and nothing wrote the GDS it reads. With
        a planted fault ``ladder_ring_deleted`` a script that checks only the rings it
@@ -50,8 +55,12 @@ of ``signoff/pending``.
        the cascode charge to Q).
      - The whole-ladder ramp bench, with the lag checked against the formula at one point by
        hand. The study ``benches/study/case1_level8_lag.sp`` already matches it at level 8
-       (1.20 LSB by hand, 1.16 simulated).
-     - open: the ramp bench is not built
+       (1.20 LSB by hand, 1.16 simulated). At level 8 of ``benches/ladder_ramp_wilson.sp``
+       (clamped, with the keep-alive current, tt, 3.3 V) √(2·s·Q) gives 0.215 LSB, and with
+       the gate-line and the measured bias-line terms 0.275 LSB, against 0.268 LSB simulated.
+       At level 2 the terms give 0.243 LSB against 0.244 LSB.
+     - open: the formula holds at schematic level within 3 % with its terms, adc8 is not
+       built
    * - DR4
      - CI time did not close. At about 27 s a full 1800-point DC sweep and 60 s a
        two-period sawtooth (estimates, not measured), the 90 DC and 50 sawtooth runs of one
@@ -107,10 +116,18 @@ of ``signoff/pending``.
      - high: ``missing_codes`` and ``tran_vs_dc`` fail
      - Cascode units take a size of their own (``mirror -wc/-lc``, test ``cascode-size``).
        Every comparator node is clamped from below. The budget counts k·ΔQ_ch and a measured
-       bias-line term. A clamped probe with 3/1 cascodes gives 0.20 … 0.33 LSB.
-     - The whole-ladder ramp bench: every level at 0.3 LSB or less at tt, ss, ff, 3.0 and
-       3.3 V. Then ``tran_vs_dc`` and ``missing_codes`` on the extracted converter.
-     - open: the library's part is built, adc8 is not
+       bias-line term. A clamped probe with 3/1 cascodes gives 0.20 … 0.33 LSB. A keep-alive
+       current (about 58 nA into the input pin, about 43 nA off every node) keeps the input
+       path from resting at zero current. It moves every threshold by −0.015 LSB alike and
+       costs about 0.5 µA of supply.
+     - The whole-ladder ramp bench (``benches/ladder_ramp_<style>.sp``): every level at
+       0.3 LSB or less at tt, ss, ff, 3.0 and 3.3 V. With the keep-alive current every level
+       lags 0.21 … 0.27 LSB in ``cascode`` and ``wilson``, and ``basic`` lags 0.34 … 0.47 LSB
+       at every level. Without it, level 1 lags 0.36 … 0.40 LSB in ``cascode`` and ``wilson``
+       on a ramp that starts at Iin = 0. Then ``tran_vs_dc`` and ``missing_codes`` on the
+       extracted converter.
+     - open: met at schematic level in ``cascode`` and ``wilson``, ``basic`` misses, adc8 is
+       not built
    * - R4.2
      - The trim range had no allowance for IREF's own error. With IREF 10 % low, a converter
        6.4 % low and the first trim (2 % step, code 8 nominal), code 15 gives
@@ -132,10 +149,21 @@ of ``signoff/pending``.
      - The cascodes stay on x, and x gets a compensation capacitor sized by an IREF step run
        (overshoot 10 % or less, 1 % settling within 2 µs). In the same run 1 pF on x gives
        4.1 … 5.2 % overshoot and 1.1 µs settling.
-     - IREF step bench of the Wilson mirror cells and of the ladder's bias at tt, ss and ff,
-       on the schematic and again on the extracted netlist. Built with the Wilson mirror
-       cells and the whole-ladder ramp bench.
-     - open
+     - Cells: ``benches/mirror_n_wilson_step.sp`` and ``benches/mirror_p_wilson_step.sp`` with the
+       rows ``n_wilson_step_overshoot``, ``n_wilson_step_settle``, ``p_wilson_step_overshoot`` and
+       ``p_wilson_step_settle`` (10 % and 2 µs), on the extracted cells at tt, ss, ff, sf and fs.
+       ``mirror_n_wilson`` (5/10 upper devices) meets both with 1.38 … 1.57 % and 0.476 … 0.488 µs.
+       ``mirror_p_wilson`` overshot 320 … 334 % with its first 3/1 upper devices. Their gates are x's
+       capacitance, so the cell now has 6/7 upper devices (1.05 pF of gate on x, 751 µm² more cell
+       area), which give no overshoot and 0.71 … 0.76 µs. The sizes tried are in
+       ``doc/cells/mirror_p_wilson.md``. Ladder: the IREF step of ``benches/ladder_ramp_wilson.sp``,
+       with the ladder's own bias network, cascodes, unit gates and keep-alive stacks and a
+       20 µm × 20 µm ``cap_cmim`` from x to VSS (400 µm², 0.60 pF), gives 7.8 … 9.0 % and 1.23 … 1.36 µs at tt,
+       ss and ff, 3.0 and 3.3 V, and 9.04 … 9.96 % at the kit's low capacitor corner, 0.04 points
+       inside the limit at ff. 19 µm overshoots 10.84 % there. Without the capacitor it overshoots
+       20.9 … 21.8 %.
+     - open: closed for both Wilson cells, extracted, at five corners. The ladder's bias
+       meets both limits at schematic level and is not extracted yet.
    * - R5.2
      - The ramp budget is spent before any wiring. 160 ladder slots under LU.b's 20 µm tie
        distance make an array about 400 µm long. At about 0.2 fF a µm of wiring (out1 of the
@@ -148,8 +176,14 @@ of ``signoff/pending``.
        clamp.
      - The whole-ladder ramp bench with the node capacitance of a drawn placement, then
        ``tran_vs_dc`` on the extracted converter. Built with the comparator cell, the
-       whole-ladder ramp bench and the converter's layout.
-     - open
+       whole-ladder ramp bench and the converter's layout. With the extracted unit and input
+       arrays and the comparator's extracted nk, the long tracks (67 … 93 fF and 42 … 69 fF)
+       land on cascode sources in ``cascode`` and ``wilson``, Nk carries 29.0 fF, and every
+       level lags 0.27 LSB or less with the keep-alive current. In ``basic`` they land on the
+       nodes (154 … 186 fF), and every level lags 0.34 … 0.47 LSB, and still 0.34 … 0.46 LSB
+       with every input route at its shortest.
+     - open: met at schematic level in ``cascode`` and ``wilson``, the converter's layout is
+       not drawn
    * - R5.3
      - The trim residual ignored the real step's scale, and the DAC rule did not bound the
        7→8 carry. At IREF 1.1 µA and a converter 7.4 % high, one step moves T8 by 0.28 LSB,
@@ -188,8 +222,16 @@ Runs behind the figures
   ``benches/study/wilson_bias_step.sp`` with ``online=0``, ``online=1`` and ``cx=1p online=1``,
   run at tt, ss and ff on 2026-12-24, described in ``doc/adc8.md`` under Speed. The period is
   taken between the first and the third crossing of the final value after 8 µs.
+- R5.1, cells: ``signoff run signoff/mirrors.toml`` of commit 318a63c on a clean clone,
+  2026-12-24 at 06:09 UTC, SIGNOFF PASS. The 3/1 figures are from the same command at 04:48 UTC,
+  before the upper devices were changed.
 - R5.2: ``mirror_n_cascode`` drawn by ``cells/mirrors.tcl`` and extracted by Magic
   (``extract all``, ``ext2spice cthresh 0``) on 2026-12-24. That extraction is not kept.
+- DR1, DR3, R4.1, R5.1 (the ladder's bias) and R5.2: the whole-ladder ramp bench,
+  ``benches/ladder_gen.tcl`` and its decks with the keep-alive current and the 20 µm capacitor,
+  run on 2026-12-24 between 06:11 and 06:29 UTC on the wiring file of 05:30 UTC, and the same
+  decks without the keep-alive in the same period. The runs, tables and hand calculation are in
+  ``doc/study-ladder-ramp.md``.
 
 The study decks and their run lines are listed in ``benches/README.md``.
 
@@ -205,8 +247,11 @@ The fix has three parts: a cascode unit size of its own (3/1 is the candidate), 
 every comparator node, and the ramp budget with the charge term. In the clamped probe the 3/1
 ladder lags 0.20 … 0.33 LSB and the DC thresholds do not move. Levels 7 and 8 still sit above
 the ramp bench's 0.3 LSB, so the first inverter's trip point and the node's wiring must buy it
-back (R5.2). The library's part is built: ``gastrostim::mirror -wc WC -lc LC`` sizes the
-cascode row apart from the units (test ``cascode-size`` in ``tests/lib/library.test``).
+back (R5.2). In the whole-ladder ramp bench, with the drawn comparator, the drawn arrays' wiring
+and the keep-alive current, every level of ``cascode`` and ``wilson`` lags 0.27 LSB or less,
+and every level of ``basic`` lags 0.41 … 0.47 LSB. The library's part is built:
+``gastrostim::mirror -wc WC -lc LC`` sizes the cascode row apart from the units (test
+``cascode-size`` in ``tests/lib/library.test``).
 
 R4.2 Trim range against IREF's tolerance
 ----------------------------------------

@@ -209,7 +209,7 @@ proc gastrostim::array::finish {desc {replace 0}} {
     set anew [expr {$replace && [gastrostim::taken $name] ne ""}]
     draw desc
     gastrostim::schematic::write $desc
-    set gastrostim::desc($name) $desc
+    set ::gastrostim::desc($name) $desc
     gastrostim::write [concat [dict get $desc kitcells] [list $name]]
     if {$anew} {gastrostim::replaced gastrostim::[dict get $desc kind] $name}
     return $name
@@ -234,14 +234,19 @@ proc gastrostim::array::name_devices {desc} {
 
 # THE DRAWING
 # A description holds
-#   rows      bottom to top, each {gate bottom|top slots {...} ?w W? ?l L?}; a slot is
-#             {name role group left right gate lconn rconn gconn ?drain?}, where a conn is a
-#             channel, "link" (the same strip of the slot above) or "" (no device)
-#   stack     rows (by index) and channels (by name), bottom to top
+#   rows      bottom to top, each {gate bottom|top slots {...} ?w W? ?l L? ?dev DEV body NET?};
+#             a slot is {name role group left right gate lconn rconn gconn ?drain?}, where a
+#             conn is a channel, "link" (the same strip of the slot above) or "" (no device)
+#   stack     rows (by index), channels and taps (by name), bottom to top
 #   channels  channel -> the nets of its tracks, bottom to top
+#   taps      tap -> its net, for a description whose rows carry their own dev: an ntap strip
+#             across the cell inside the n-well of the p rows around it
+#   columns   "row" gives each row its own pitch; otherwise every row takes the widest
 #   ports     port names in order; each is a net with a track
 # Columns sit at the widest diffusion plus gap_x; tracks at the route pitch; spines of nets
-# with tracks in several channels run to the right of the last column.
+# with tracks in several channels, or with a tap, run to the right of the last column.
+# In a description of mixed rows each run of p rows and taps, with the channels between
+# them, lies in one n-well band, which must hold a tap.
 
 proc gastrostim::array::draw {varname} {
     upvar 1 $varname desc
@@ -251,17 +256,46 @@ proc gastrostim::array::draw {varname} {
     devices desc frame
     stubs desc frame
     tracks frame
+    taps frame
     spines frame
     well desc frame
     ports desc frame
     select clear
     dict set desc pitch $frame(px)
+    if {[mixed $desc]} {
+        set x1 $frame(xleft); set y1 0.0; set x2 $frame(xright); set y2 $frame(ytop)
+        foreach band $frame(bands) {
+            lassign $band a b c d
+            set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+            set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+        }
+        dict set desc box [lmap v [list $x1 $y1 $x2 $y2] {gastrostim::snap $v}]
+        return
+    }
     set grow [expr {[dict get $desc dev] eq "sg13_hv_pmos" ? 0.6 : 0}]
     dict set desc box [list [gastrostim::snap [expr {$frame(xleft) - $grow}]] [expr {$grow ? -0.6 : 0.0}] \
                            [gastrostim::snap [expr {$frame(xright) + $grow}]] [gastrostim::snap [expr {$frame(ytop) + $grow}]]]
 }
 
-# the device cell of each row, at the row's own size, and the column pitch
+# rows with their own dev make a mixed description
+proc gastrostim::array::mixed {desc} {
+    foreach row [dict get $desc rows] {
+        if {[dict exists $row dev]} {return 1}
+    }
+    return 0
+}
+
+proc gastrostim::array::rowdev {desc row} {
+    if {[dict exists $row dev]} {return [dict get $row dev]}
+    return [dict get $desc dev]
+}
+
+proc gastrostim::array::rowbody {desc row} {
+    if {[dict exists $row body]} {return [dict get $row body]}
+    return [dict get $desc body]
+}
+
+# the device cell of each row, at the row's own size and dev, and the column pitches
 proc gastrostim::array::units_of {descvar framevar} {
     upvar 1 $descvar desc $framevar frame
     variable gap_x
@@ -271,35 +305,54 @@ proc gastrostim::array::units_of {descvar framevar} {
     foreach row [dict get $desc rows] {
         set w [expr {[dict exists $row w] ? [dict get $row w] : [dict get $desc w]}]
         set l [expr {[dict exists $row l] ? [dict get $row l] : [dict get $desc l]}]
-        set frame(geo,$r) [gastrostim::device::make [dict get $desc dev] $w $l [dict get $row gate]]
+        set frame(dev,$r) [rowdev $desc $row]
+        set frame(geo,$r) [gastrostim::device::make $frame(dev,$r) $w $l [dict get $row gate]]
         set c [dict get $frame(geo,$r) cell]
         if {$c ni $kitcells} {lappend kitcells $c}
         lassign [dict get $frame(geo,$r) diff] dx1 dx2
-        set widest [expr {max($widest, $dx2 - $dx1)}]
+        set frame(diff,$r) [expr {$dx2 - $dx1}]
+        set widest [expr {max($widest, $frame(diff,$r))}]
+        set frame(ncol,$r) [llength [dict get $row slots]]
         incr r
     }
     set frame(rows) $r
     set frame(ncol) [llength [dict get [lindex [dict get $desc rows] 0] slots]]
     set frame(px) [gastrostim::snap [expr {$widest + $gap_x}]]
+    set own [expr {[dict exists $desc columns] && [dict get $desc columns] eq "row"}]
+    for {set r 0} {$r < $frame(rows)} {incr r} {
+        set frame(px,$r) [expr {$own ? [gastrostim::snap [expr {$frame(diff,$r) + $gap_x}]] : $frame(px)}]
+    }
     dict set desc kitcells $kitcells
 }
 
-# rows and tracks bottom to top; the spine nets; the cell's extent
+# rows, taps and tracks bottom to top; the spine nets; the cell's extent; the n-well bands
 proc gastrostim::array::heights {descvar framevar} {
     upvar 1 $descvar desc $framevar frame
     variable gap_y
     variable margin
     set pitch $gastrostim::route::pitch
+    set taps [expr {[dict exists $desc taps] ? [dict get $desc taps] : {}}]
+    if {[dict size $taps]} {
+        set tie [dict get [gastrostim::device::limits gastrostim::array sg13_hv_pmos] well_tie]
+        set tapheight [expr {2 * $tie + $gastrostim::ringcell::diff}]
+    }
     set y 0.0
     set prev ""
     set frame(tracks) {}
+    set frame(taps) {}
     foreach item [dict get $desc stack] {
         if {[string is integer -strict $item]} {
             lassign [dict get $frame(geo,$item) bbox] bx1 by1 bx2 by2
             if {$prev eq "row"} {set y [expr {$y + $gap_y}]}
             set frame(rowy,$item) [gastrostim::snap [expr {$y - $by1}]]
+            set frame(extent,$item) [list $y [expr {$y + $by2 - $by1}]]
             set y [expr {$y + $by2 - $by1}]
             set prev row
+        } elseif {[dict exists $taps $item]} {
+            set frame(extent,$item) [list $y [expr {$y + $tapheight}]]
+            lappend frame(taps) [dict get $taps $item] [gastrostim::snap [expr {$y + $tapheight / 2.0}]]
+            set y [expr {$y + $tapheight}]
+            set prev tap
         } else {
             set nets [dict get [dict get $desc channels] $item]
             set y0 [expr {$y + $margin + $pitch / 2.0}]
@@ -324,11 +377,67 @@ proc gastrostim::array::heights {descvar framevar} {
             lappend seen $net
         }
     }
+    foreach {net ty} $frame(taps) {
+        if {$net ni $seen} {error "gastrostim::array: the tap on $net has no track of its net to join"}
+        if {$net ni $spines} {lappend spines $net}
+    }
     set frame(spines) $spines
     set px $frame(px)
     set frame(xleft) [expr {-$px / 2.0}]
-    set frame(spinex0) [expr {($frame(ncol) - 1) * $px + $px / 2.0 + 0.6}]
+    set last 0.0
+    for {set r 0} {$r < $frame(rows)} {incr r} {
+        set last [expr {max($last, ($frame(ncol,$r) - 1) * $frame(px,$r) + $frame(px,$r) / 2.0)}]
+    }
+    set frame(spinex0) [expr {$last + 0.6}]
     set frame(xright) [expr {$frame(spinex0) + [llength $spines] * $pitch + 0.4}]
+    set frame(bands) [expr {[mixed $desc] ? [bands $desc frame] : {}}]
+}
+
+# The n-well bands of a mixed description: each run of p rows and taps in the stack, from the
+# bottom of its first item to the top of its last, and as wide as the cell with the kit's
+# enclosure of the tap. Every band must hold a tap, and every n row keep the kit's space to it.
+proc gastrostim::array::bands {desc framevar} {
+    upvar 1 $framevar frame
+    set lim [gastrostim::device::limits gastrostim::array sg13_hv_pmos]
+    set tie [dict get $lim well_tie]
+    set space [dict get $lim well_space]
+    set taps [expr {[dict exists $desc taps] ? [dict get $desc taps] : {}}]
+    set runs {}
+    set open {}
+    foreach item [dict get $desc stack] {
+        set inband [dict exists $taps $item]
+        set nrow 0
+        if {[string is integer -strict $item]} {
+            set inband [expr {$frame(dev,$item) eq "sg13_hv_pmos"}]
+            set nrow [expr {!$inband}]
+        }
+        if {$inband} {
+            lassign $frame(extent,$item) y1 y2
+            if {![llength $open]} {set open [list $y1 $y2 0]}
+            lset open 1 $y2
+            if {[dict exists $taps $item]} {lset open 2 1}
+        } elseif {$nrow && [llength $open]} {
+            lappend runs $open
+            set open {}
+        }
+    }
+    if {[llength $open]} {lappend runs $open}
+    set out {}
+    foreach run $runs {
+        lassign $run y1 y2 tied
+        if {!$tied} {
+            error "gastrostim::array: the n-well band from [format %.2f $y1] to [format %.2f $y2] um holds no tap"
+        }
+        for {set r 0} {$r < $frame(rows)} {incr r} {
+            if {$frame(dev,$r) ne "sg13_hv_nmos"} continue
+            lassign $frame(extent,$r) ry1 ry2
+            if {$ry1 < $y2 + $space - 1e-9 && $ry2 > $y1 - $space + 1e-9} {
+                error "gastrostim::array: row $r of sg13_hv_nmos lies within $space um of an n-well band"
+            }
+        }
+        lappend out [list [expr {$frame(xleft) - $tie}] $y1 [expr {$frame(xright) + $tie}] $y2]
+    }
+    return $out
 }
 
 proc gastrostim::array::devices {descvar framevar} {
@@ -338,7 +447,7 @@ proc gastrostim::array::devices {descvar framevar} {
         set col 0
         foreach slot [dict get $row slots] {
             if {[dict get $slot role] ne ""} {
-                set x [gastrostim::snap [expr {$col * $frame(px)}]]
+                set x [gastrostim::snap [expr {$col * $frame(px,$r)}]]
                 box values $x $frame(rowy,$r) $x $frame(rowy,$r)
                 getcell [dict get $frame(geo,$r) cell] child 0 0
                 identify [dict get $slot name]
@@ -359,7 +468,7 @@ proc gastrostim::array::stubs {descvar framevar} {
         set col 0
         foreach slot [dict get $row slots] {
             if {[dict get $slot role] eq ""} {incr col; continue}
-            set x [expr {$col * $frame(px)}]
+            set x [expr {$col * $frame(px,$r)}]
             set y $frame(rowy,$r)
             foreach side {left right} conn {lconn rconn} {
                 lassign [dict get $frame(geo,$r) $side] sx sy1 sy2
@@ -368,12 +477,13 @@ proc gastrostim::array::stubs {descvar framevar} {
                 if {$ch eq "link"} {
                     if {$r + 1 < $frame(rows)} {
                         set above [lindex [dict get [lindex $rows [expr {$r + 1}]] slots] $col]
-                        if {[dict get $above $conn] eq "link"} {
-                            link frame $r $side $x $sx [expr {$y + $sy2 - 0.1}]
+                        if {$above ne "" && [dict get $above $conn] eq "link"} {
+                            link frame $r $side $col $sx [expr {$y + $sy2 - 0.1}]
                         }
                     }
                 } elseif {$ch ne ""} {
                     set ty $frame(track,$ch,[dict get $slot $side])
+                    beside frame $r $ty [dict get $slot $side]
                     if {$ty < $y} {
                         gastrostim::route::vwire metal2 $sx [expr {$y + $sy1 + 0.1}] [expr {$ty - 0.15}]
                     } else {
@@ -385,6 +495,7 @@ proc gastrostim::array::stubs {descvar framevar} {
             set ch [dict get $slot gconn]
             if {$ch ne ""} {
                 set ty $frame(track,$ch,[dict get $slot gate])
+                beside frame $r $ty [dict get $slot gate]
                 set yg [expr {$y + $gy}]
                 # Metal1 patch so that Metal1 encloses the Via1 by 0.05 um all round
                 gastrostim::route::rect metal1 [expr {$x - 0.15}] [expr {$yg - 0.15}] [expr {$x + 0.15}] [expr {$yg + 0.15}]
@@ -401,12 +512,28 @@ proc gastrostim::array::stubs {descvar framevar} {
     }
 }
 
+# A stub runs straight in Metal2, so it must stay clear of every other row: its track lies in
+# a channel next to its row.
+proc gastrostim::array::beside {framevar r ty net} {
+    upvar 1 $framevar frame
+    lassign $frame(extent,$r) y1 y2
+    set lo [expr {min($ty, $y1)}]
+    set hi [expr {max($ty, $y2)}]
+    for {set o 0} {$o < $frame(rows)} {incr o} {
+        if {$o == $r} continue
+        lassign $frame(extent,$o) o1 o2
+        if {$o1 >= $lo - 1e-9 && $o2 <= $hi + 1e-9} {
+            error "gastrostim::array: a stub of row $r to its track of $net would cross row $o"
+        }
+    }
+}
+
 # a strip of row R joined to the same strip of the row above; rows of two sizes jog in the gap
-proc gastrostim::array::link {framevar r side x sx ylo} {
+proc gastrostim::array::link {framevar r side col sx ylo} {
     upvar 1 $framevar frame
     set ra [expr {$r + 1}]
     lassign [dict get $frame(geo,$ra) $side] ax ay1 -
-    set ax [expr {$x + $ax}]
+    set ax [expr {$col * $frame(px,$ra) + $ax}]
     set yhi [expr {$frame(rowy,$ra) + $ay1 + 0.1}]
     if {abs($ax - $sx) < 0.001} {
         gastrostim::route::vwire metal2 $sx $ylo $yhi
@@ -432,15 +559,42 @@ proc gastrostim::array::spines {framevar} {
     foreach net $frame(spines) {
         set sx [expr {$frame(spinex0) + $k * $pitch}]
         set ys [lsort -real [lmap {n ty} $frame(tracks) {if {$n ne $net} continue; set ty}]]
-        gastrostim::route::vwire metal2 $sx [expr {[lindex $ys 0] - 0.15}] [expr {[lindex $ys end] + 0.15}]
+        set ts [lmap {n ty} $frame(taps) {if {$n ne $net} continue; set ty}]
+        set all [lsort -real [concat $ys $ts]]
+        gastrostim::route::vwire metal2 $sx [expr {[lindex $all 0] - 0.15}] [expr {[lindex $all end] + 0.15}]
         foreach ty $ys {gastrostim::route::via via2 $sx $ty}
+        foreach ty $ts {
+            gastrostim::route::rect metal1 [expr {$sx - 0.15}] [expr {$ty - 0.15}] [expr {$sx + 0.15}] [expr {$ty + 0.15}]
+            gastrostim::route::via via1 $sx $ty
+        }
         incr k
     }
 }
 
-# one n-well over a whole array of pmos units
+# each tap an ntap strip across the cell, contacted along its length like a ring side
+proc gastrostim::array::taps {framevar} {
+    upvar 1 $framevar frame
+    set diff $gastrostim::ringcell::diff
+    set inset [expr {($diff - $gastrostim::ringcell::cont) / 2.0}]
+    foreach {net ty} $frame(taps) {
+        set x1 $frame(xleft)
+        set x2 $frame(xright)
+        set h [expr {$diff / 2.0}]
+        gastrostim::route::rect hvnsd $x1 [expr {$ty - $h}] $x2 [expr {$ty + $h}]
+        set h [expr {$gastrostim::ringcell::m1 / 2.0}]
+        gastrostim::route::rect metal1 [expr {$x1 + $inset / 2.0}] [expr {$ty - $h}] [expr {$x2 - $inset / 2.0}] [expr {$ty + $h}]
+        set h [expr {$gastrostim::ringcell::cont / 2.0}]
+        gastrostim::route::rect hvnsc [expr {$x1 + $inset}] [expr {$ty - $h}] [expr {$x2 - $inset}] [expr {$ty + $h}]
+    }
+}
+
+# one n-well over a whole array of pmos units, or over each band of a mixed description
 proc gastrostim::array::well {descvar framevar} {
     upvar 1 $descvar desc $framevar frame
+    if {[mixed $desc]} {
+        foreach band $frame(bands) {gastrostim::route::rect nwell {*}$band}
+        return
+    }
     if {[dict get $desc dev] eq "sg13_hv_pmos"} {
         gastrostim::route::rect nwell [expr {$frame(xleft) - 0.6}] -0.6 [expr {$frame(xright) + 0.6}] [expr {$frame(ytop) + 0.6}]
     }

@@ -25,6 +25,10 @@ proc gastrostim::ring {args} {
     if {$name eq $around} {gastrostim::fail $cmd "-name must differ from -around"}
     set devices [gastrostim::ringcell::devices $cmd $around]
     gastrostim::ringcell::body $cmd $type $around $devices
+    if {$type eq "ptap"} {
+        gastrostim::ringcell::wells $cmd $around $devices
+        gastrostim::ringcell::clearance $cmd $around $devices $space
+    }
     gastrostim::ringcell::latchup $cmd $type $around $devices [dict get $inner box] $space
     set name [gastrostim::newname $cmd ring $name $replace]
 
@@ -105,32 +109,33 @@ proc gastrostim::ringcell::compose {outer inner} {
                  [expr {$d*$p + $e*$s}] [expr {$d*$q + $e*$t}] [expr {$d*$r + $e*$u + $f}]]
 }
 
-# a ptap ring ties the substrate under nmos units, an ntap ring the n-well of pmos units
+# A ptap ring ties the substrate under nmos units, an ntap ring the n-well of pmos units. A
+# cell that holds both takes a ptap ring, and ties its own wells (checked by wells).
 proc gastrostim::ringcell::body {cmd type around devices} {
     set kinds [lsort -unique [lmap d $devices {lindex $d 0}]]
     if {![llength $kinds]} {gastrostim::fail $cmd "$around holds no kit device to tie"}
-    if {[llength $kinds] > 1} {
-        gastrostim::fail $cmd "$around holds both sg13_hv_nmos and sg13_hv_pmos; one ring ties one body"
+    if {$type eq "ntap" && "sg13_hv_nmos" in $kinds} {
+        gastrostim::fail $cmd "-type ntap cannot tie the body of the sg13_hv_nmos units in $around; they need -type ptap"
     }
-    set want [expr {$kinds eq "sg13_hv_nmos" ? "ptap" : "ntap"}]
-    if {$type ne $want} {
-        gastrostim::fail $cmd "-type $type cannot tie the body of the $kinds units in $around; they need -type $want"
+    if {$type eq "ptap" && $kinds eq "sg13_hv_pmos"} {
+        gastrostim::fail $cmd "-type ptap cannot tie the body of the sg13_hv_pmos units in $around; they need -type ntap"
     }
 }
 
-# The ring is the only tie, so every device must lie within the kit's latch-up distance of it:
-# any part of a pmos diffusion within LU.a of the ntap ring, some part of an nmos diffusion
-# within LU.b of the ptap ring.
+# The ring is the only tie of its body, so every device on that body must lie within the
+# kit's latch-up distance of it: any part of a pmos diffusion within LU.a of the ntap ring,
+# some part of an nmos diffusion within LU.b of the ptap ring.
 proc gastrostim::ringcell::latchup {cmd type around devices box space} {
     variable diff
-    set dev [lindex $devices 0 0]
+    set dev [expr {$type eq "ntap" ? "sg13_hv_pmos" : "sg13_hv_nmos"}]
     set lim [gastrostim::device::limits $cmd $dev]
     lassign $box x1 y1 x2 y2
     set ix1 [expr {$x1 - $space}]; set iy1 [expr {$y1 - $space}]
     set ix2 [expr {$x2 + $space}]; set iy2 [expr {$y2 + $space}]
     set worst 0.0
     foreach d $devices {
-        lassign $d - a b c e
+        lassign $d kind a b c e
+        if {$kind ne $dev} continue
         if {$type eq "ntap"} {
             set depth [expr {min([deepest $a $c $ix1 $ix2], [deepest $b $e $iy1 $iy2])}]
         } else {
@@ -143,6 +148,88 @@ proc gastrostim::ringcell::latchup {cmd type around devices box space} {
         set rule [expr {$type eq "ntap" ? "LU.a" : "LU.b"}]
         gastrostim::fail $cmd "a device of $around lies [format %.2f $worst] um inside the ring, past the kit's $limit um to a tie ($rule)"
     }
+}
+
+# Under a ptap ring each pmos device's n-well must be tied inside the cell: one n-well rect
+# holds its diffusion and an ntap contact, and every part of the diffusion lies within LU.a of
+# such a contact. The distance taken is that of the diffusion's farthest corner to the
+# contact, which is never less than the kit's, which measures from the tie's diffusion.
+proc gastrostim::ringcell::wells {cmd around devices} {
+    set pmos [lsearch -all -inline -index 0 -exact $devices sg13_hv_pmos]
+    if {![llength $pmos]} return
+    set limit [dict get [gastrostim::device::limits $cmd sg13_hv_pmos] latchup_pmos]
+    set wells {}
+    set ties {}
+    foreach shape [shapes $cmd $around {nwell hvnsubdiffcont nsubdiffcont}] {
+        lassign $shape layer x1 y1 x2 y2
+        if {$layer eq "nwell"} {lappend wells [list $x1 $y1 $x2 $y2]} else {lappend ties [list $x1 $y1 $x2 $y2]}
+    }
+    set worst -1.0
+    foreach d $pmos {
+        lassign $d - a b c e
+        set best 1e9
+        foreach well $wells {
+            if {![inside [list $a $b $c $e] $well]} continue
+            foreach tie $ties {
+                if {![inside $tie $well]} continue
+                set far 0.0
+                foreach {x y} [list $a $b $a $e $c $b $c $e] {
+                    set far [expr {max($far, [reach $x $y $tie])}]
+                }
+                set best [expr {min($best, $far)}]
+            }
+        }
+        if {$best >= 1e9} {
+            gastrostim::fail $cmd "a sg13_hv_pmos device of $around at ([format %.2f $a], [format %.2f $b]) um has no ntap inside its n-well, and a ptap ring ties only the substrate"
+        }
+        set worst [expr {max($worst, $best)}]
+    }
+    if {$worst > $limit + 1e-9} {
+        gastrostim::fail $cmd "a sg13_hv_pmos device of $around lies [format %.2f $worst] um from the ntap of its n-well, past the kit's $limit um to a tie (LU.a)"
+    }
+}
+
+# The n-well of a mixed cell reaches the edge of its box, so a ptap ring must keep the kit's
+# space from an n-well to a substrate tie.
+proc gastrostim::ringcell::clearance {cmd around devices space} {
+    if {[lsearch -index 0 -exact $devices sg13_hv_pmos] < 0} return
+    set least [dict get [gastrostim::device::limits $cmd sg13_hv_pmos] well_ptap]
+    if {$space < $least - 1e-9} {
+        gastrostim::fail $cmd "-space $space is below $least um, the kit's space from the n-well of $around to a substrate tie (NW.f1)"
+    }
+}
+
+proc gastrostim::ringcell::inside {r outer} {
+    lassign $r x1 y1 x2 y2
+    lassign $outer a b c d
+    return [expr {$x1 >= $a - 1e-9 && $y1 >= $b - 1e-9 && $x2 <= $c + 1e-9 && $y2 <= $d + 1e-9}]
+}
+
+# distance from a point to a rect
+proc gastrostim::ringcell::reach {x y r} {
+    lassign $r x1 y1 x2 y2
+    set dx [expr {max(0.0, $x1 - $x, $x - $x2)}]
+    set dy [expr {max(0.0, $y1 - $y, $y - $y2)}]
+    return [expr {hypot($dx, $dy)}]
+}
+
+# every rect of LAYERS in CELL and the cells under it, as {layer x1 y1 x2 y2} in CELL's um
+proc gastrostim::ringcell::shapes {cmd cell layers {transform {1 0 0 0 1 0}}} {
+    set path [file join [gastrostim::output] $cell.mag]
+    if {![file readable $path]} {gastrostim::fail $cmd "no saved cell $cell in [gastrostim::output]"}
+    set mag [gastrostim::readmag $path]
+    set out {}
+    foreach {layer r} [dict get $mag rects] {
+        if {$layer ni $layers} continue
+        lassign [apply_to $transform [lindex $r 0] [lindex $r 1]] ax ay
+        lassign [apply_to $transform [lindex $r 2] [lindex $r 3]] bx by
+        lappend out [list $layer [expr {min($ax, $bx)}] [expr {min($ay, $by)}] [expr {max($ax, $bx)}] [expr {max($ay, $by)}]]
+    }
+    foreach use [dict get $mag placements] {
+        lassign $use child t
+        lappend out {*}[shapes $cmd $child $layers [compose $transform $t]]
+    }
+    return $out
 }
 
 # farthest and nearest distance to the sides lo, hi over the span a..b

@@ -42,10 +42,11 @@ proc gastrostim::schematic::sch_text {desc} {
         # labels sit on the symbol's pins at x - 150
         return $out
     }
-    set sym [dict get $desc dev]
-    set body [dict get $desc body]
+    set mixed [gastrostim::array::mixed $desc]
     set r 0
     foreach row [dict get $desc rows] {
+        set sym [gastrostim::array::rowdev $desc $row]
+        set body [gastrostim::array::rowbody $desc $row]
         set w [expr {[dict exists $row w] ? [dict get $row w] : [dict get $desc w]}]
         set l [expr {[dict exists $row l] ? [dict get $row l] : [dict get $desc l]}]
         set col 0
@@ -57,8 +58,11 @@ proc gastrostim::schematic::sch_text {desc} {
                 # drain on the left strip unless the slot names the right
                 set dside [expr {[dict exists $slot drain] ? [dict get $slot drain] : "left"}]
                 set sside [expr {$dside eq "left" ? "right" : "left"}]
-                foreach {dx dy net flip} [list 20 -30 [dict get $slot $dside] 1 -20 0 [dict get $slot gate] 0 \
-                                              20 30 [dict get $slot $sside] 1 20 0 $body 1] {
+                # The kit's pmos symbol has D at the bottom pin. Cells without mixed rows keep
+                # their drain on the top pin, which is the same device, as D and S are symmetric.
+                set dy [expr {$mixed && $sym eq "sg13_hv_pmos" ? 30 : -30}]
+                foreach {dx dy net flip} [list 20 $dy [dict get $slot $dside] 1 -20 0 [dict get $slot gate] 0 \
+                                              20 [expr {-$dy}] [dict get $slot $sside] 1 20 0 $body 1] {
                     append out "C {lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 $flip {name=l$n lab=$net}\n"
                     incr n
                 }
@@ -82,7 +86,10 @@ proc gastrostim::schematic::about {desc} {
         }
         array {return "array of [dict get $desc dev] units W=[dict get $desc w]u L=[dict get $desc l]u, groups {[dict get $desc groups]}, [dict get $desc pattern]"}
         ring {return "[dict get $desc type] ring around [dict get $desc around]"}
-        default {return [dict get $desc kind]}
+        default {
+            if {[dict exists $desc about]} {return [dict get $desc about]}
+            return [dict get $desc kind]
+        }
     }
 }
 

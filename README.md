@@ -22,6 +22,7 @@ help`). Only a last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means t
 that failed is on the pending list, which is not a sign-off.
 
 Other targets:
+- `make signoff BLOCK=comparator` signs off the comparator cells. CI runs both sign-offs.
 - `make views` and `make gds BLOCK=mirrors`.
 - `make sim BLOCK=mirrors BENCH=mirror_n_cascode CORNER=ss` runs one bench on the extracted
   netlist, for design work.
@@ -35,11 +36,13 @@ Other targets:
 
 | part | state |
 |---|---|
-| `lib/gastrostim/` | the Tcl package: `array`, `mirror -style basic\|cascode\|wilson`, `ring`; `adc8` stops with "not written yet" |
+| `lib/gastrostim/` | the Tcl package: `array`, `mirror -style basic\|cascode\|wilson`, `comparator ?-bias?`, `ring`. `adc8` stops with "not written yet" |
 | `cells/mirrors.tcl` | the six mirror cells `mirror_{n,p}_{basic,cascode,wilson}` (ratio {1 1 2 4}, one dummy, ringed) |
+| `cells/comparator.tcl` | the converter's comparator `comparator` and its bias cell `comparator_bias`, ringed |
 | `cells/bounds.tcl` | cells at the least and greatest unit sizes the library draws, held to DRC and LVS in the mirrors' sign-off |
-| `benches/` | one ngspice deck per mirror cell, the measurement in `benches/measure/mirror.ctl`, studies |
-| `signoff/mirrors.toml` | the sign-off of the mirror and bound cells against `signoff/mirrors.limits.toml` |
+| `benches/` | the sign-off decks of the mirror and comparator cells with their measurement control files in `benches/measure/`, the whole-ladder ramp bench and the study decks (`benches/README.md`) |
+| `signoff/mirrors.toml` | the sign-off of the mirror and bound cells against `signoff/mirrors.limits.toml`, with our own IREF step rows of the two Wilson cells |
+| `signoff/comparator.toml` | the sign-off of the two comparator cells against rows of our own (`doc/cells/comparator.md`) |
 
 ## Using the library in Magic
 
@@ -65,7 +68,19 @@ error.
 | `gastrostim::mirror` | `-style cascode`, `-dev sg13_hv_nmos`, `-w 3 -l 10`, `-wc -lc` (W and L), `-ratio {1 1 2 4}`, `-dummies 1`, `-pattern centroid`, `-bias 6` (cascode only), `-name`, `-replace` | a ratioed mirror on one array. The first ratio entry is the diode branch, the others are outputs, in units. `basic`: one row of units, gates on `iin`. `cascode`: a wide-swing cascode, cascode units WC x LC over the units, a bias stack of K units in series from `ibias` to the rail. `wilson`: the improved Wilson, upper devices WC x LC over the units, the diode branch's upper device on `iin`, output 1 the Wilson's own output, every further output under an upper device on `iin`. Ports: the rail (`vss` or `vdd`), `iin`, `ibias` (cascode only), `out1` ... `outN`. |
 | `gastrostim::array` | `-units N`, `-groups {n0 n1 ...}` (one group), `-pattern centroid`, `-dummies 1`, `-dev`, `-w -l`, `-name`, `-replace` | N units in one row, group k with its gates on `g<k>` and drains on `d<k>`, sources on the rail |
 | `gastrostim::ring` | `-type ptap\|ntap`, `-around CELL`, `-net` (vss or vdd), `-space 1.5`, `-name`, `-replace` | a new cell holding CELL and a closed tap ring, CELL's ports in place, the ring strapped to the port of its net |
+| `gastrostim::comparator` | `-wf -lf` (1, 1), `-wl -ll` (8.8, 10), `-wp1 -lp1` (0.44, 1), `-wn1 -ln1` (0.44, 10), `-wp2 -lp2` and `-wn2 -ln2` (0.44, 0.64), `-name`, `-replace` | the converter's comparator: the follower (WF x LF) from `vdd` to `nk` with its gate on `vclamp`, the first inverter on `nk` (a p switch WP1 x LP1 under the limiter WL x LL gated by `vlim`, over a stack of two n devices WN1 x LN1) and the output inverter (WP2 x LP2, WN2 x LN2) to `dk`. Ports: `vdd vss vclamp vlim nk dk`. |
+| `gastrostim::comparator -bias` | `-wl -ll`, `-wp1 -lp1`, `-wn1 -ln1` as above, `-ws -ls` (0.44, 10), `-wr -lr` (10, 1), `-replicas 30`, `-name`, `-replace` | the comparator's bias cell: the limiter's diode and its copy over a copy of the switch and of the n stack (the trip replica), and a source pair WS x LS gated by `vlim` feeding REPLICAS follower replicas WR x LR in one row from `vclamp`. Ports: `vdd vss vlim vclamp`. |
 | `gastrostim::array::offsets CELL` | | each group's centroid offset from the array's centre, in pitches |
+
+The comparator cells hold n rows and p rows. A description row may carry its own device (`dev`)
+and body besides its own W and L, and the comparator's rows each take their own column pitch. A
+run of adjacent p rows lies in one n-well band as wide as the cell, which holds an ntap strip of
+its own across the cell, joined to `vdd` by a spine. The band encloses the strip and the p
+diffusions by the kit's 0.62 um (NW.e1, NW.c1) and keeps 0.62 um from every n diffusion (NW.d1).
+Such a cell takes a ptap ring for its substrate, at a `-space` of at least 0.62 um from the well
+(NW.f1). The ring call accepts it only when every pmos device lies in an n-well rect that holds an
+ntap contact within 20 um of the device's farthest corner (LU.a), and it refuses an ntap ring
+around any cell with nmos devices.
 
 Patterns:
 - `centroid` is common-centroid: every group's centroid lies within half a pitch of the centre,

@@ -8,10 +8,13 @@ Iin > k · Iu. The circuit follows the multiplication converter of *Current Mode
 Digital Converters Based on Current Multiplication and Division Technique* (M.Sc. thesis,
 Dokuz Eylül University, 2007), Chapter 3.
 
-Nothing of adc8 is built yet. There is no library call (`gastrostim::adc8`), cell, schematic,
-layout or bench of it in the repository. What follows is what we have decided, with the study
-runs and hand calculations behind each figure. `benches/study/case1_level8_lag.sp` is a
-schematic study of its ladder, not the converter.
+adc8 itself is not built yet. There is no library call (`gastrostim::adc8`), cell, schematic or
+layout of it in the repository. Its comparator and comparator bias cells are drawn
+(`doc/cells/comparator.md`), and its whole ladder runs at schematic level in the ramp benches
+`benches/ladder_{ramp,window,step}_<style>.sp`, written by `benches/ladder_gen.tcl`
+(`doc/study-ladder-ramp.md`). What follows is what we have decided, with the study runs and hand
+calculations behind each figure. `benches/study/case1_level8_lag.sp` is an earlier schematic
+study of the ladder.
 
 ## How it works
 
@@ -38,14 +41,20 @@ schematic study of its ladder, not the converter.
   gain error, which the trim removes. At its own threshold the level-k copy carries k µA, and
   the path carries up to 9 µA. The input path therefore has its own devices sized for 9 µA, not
   the 1 µA ladder unit (see Headroom).
+- **Keep-alive.** A stack of three 0.44/10 p devices on the p bias diode pushes about 58 nA into
+  IIN, and a stack of three 0.44/10 n devices on the unit gate line takes about 43 nA off every
+  node. The input path then never rests at zero current, which would make level 1 lag past its
+  budget on a ramp that starts from rest (see Speed).
 - **Comparator node.** Node Nk is the drain of the p copy and of the k-unit sink, as in the
   bit cell of the thesis (section 3.2, Figure 3.3). Below threshold the sink wins and Nk sits
   low. Above it the copy wins and Nk rises. An inverter chain squares it up. There is no clock
   and no hysteresis. The first inverter is current-limited (a 1 µA p limiter), so that a node
-  resting near its trip point cannot dominate the supply current.
+  resting near its trip point cannot dominate the supply current. Its trip point, its sizes and
+  the bias cell that sets both are in `doc/cells/comparator.md`.
 - **Clamp.** Each Nk is clamped from below by an n source follower from VDD whose gate is on a
-  bias line, `vclamp`. The node then moves a few tenths of a volt around its threshold instead
-  of swinging to the rail, and the sink's cascodes stay saturated (see The clamp).
+  bias line, `vclamp`, from the comparator bias cell. The node then moves a few tenths of a volt
+  around its threshold instead of swinging to the rail, and the sink's cascodes stay saturated
+  (see The clamp).
 - **Trim.** A 4-bit binary trim scales the unit current on the reference diode side, so that
   T8 lands on 8 µA whatever IREF and the converter's own gain error make of it (see Trim).
 
@@ -65,11 +74,13 @@ default.
   2.54 V at 8 µA, see Headroom), and the thesis (section 3.4) notes that the improved Wilson
   cannot serve the multi-output input network either.
 - Cascode units have a size of their own (`gastrostim::mirror -wc WC -lc LC`). A cascode sets
-  no ratio, and a short one carries far less channel charge. The candidate is W/L = 3/1 under
-  3/10 units, and the whole-ladder ramp bench settles it.
-- The ladder's cascodes stay on the Wilson's x, and x gets a compensation capacitor. With the
-  cascodes elsewhere the Wilson loop oscillates, and without the capacitor it rings (see
-  Speed).
+  no ratio, and a short one carries far less channel charge. The ladder uses W/L = 3/1 under
+  3/10 units, which the whole-ladder ramp bench holds to its budget in `cascode` and `wilson`.
+- The ladder's cascodes stay on the Wilson's x, and x gets a 20 µm × 20 µm MIM capacitor
+  (`cap_cmim`, 400 µm², 0.60 pF) to VSS. With the cascodes elsewhere the Wilson loop oscillates,
+  and without the capacitor it rings (see Speed).
+- `basic` misses the ramp budget at every level, because its nodes carry the unit array's long
+  tracks (see Speed). It stays for comparison.
 
 ## Ports
 
@@ -159,8 +170,13 @@ with the square root of the weight, that asks σ(MSB) ≤ 0.06 step (by hand, σ
 The clamp is one n follower a level, drain on VDD, gate on `vclamp`, source on Nk. It sources
 the deficit k · Iu − Iin of every level above the input and nothing once the level trips. Near
 its threshold, where it matters, the deficit is small and the node rests near the follower's
-1 nA point. The first inverter trips just above that point, set by a device that tracks the
-clamp over corners, so the node moves only about 0.15 … 0.2 V to trip.
+1 nA point. The first inverter trips just above that point, set by a replica that tracks the
+clamp over corners. The drawn comparator trips at 1.53 … 1.68 V, carries 0.30 … 0.40 nA of clamp
+current at its trip and clamps an 8 µA deficit at 1.08 … 1.21 V, over the five corners at 3.0
+and 3.3 V (`doc/cells/comparator.md`, which also gives the bias cell and the sizes). In the
+ladder at level 8 (`wilson`, tt, 3.3 V) the node stands at 1.444 V when the ramp passes T8, its
+DC value at T8 is 1.582 V, and it has reached 1.746 V when D8 crosses, because it keeps rising
+through the inverter's delay (run E of `doc/study-ladder-ramp.md`).
 
 Operating points of a 1/1 `sg13_hv_nmos` follower with its gate at 2.0 V and its drain at
 3.0 V (`benches/study/headroom_op.sp` at ss, tt and ff, ngspice-45, 37 °C, 2026-12-24):
@@ -175,7 +191,9 @@ In the clamped ladder probe (see Speed), the nodes rest at 1.06 V (level 1) down
 (level 8) with no input. In the study's level-8 slice, the cascodes are saturated from
 N8 = 1.04 V, so at the threshold every cascode of the sink is saturated. The probe's inverter
 is still the study's, which trips at 1.76 V, so the node moves about 0.5 V there. `vclamp` is a
-bias line that the tripping levels kick, so the ramp bench prints it with x and p.
+bias line that the tripping levels kick, so the ramp bench prints it with x and p. In the whole
+ladder with the drawn comparator it stands 3.4 … 6.3 mV high at a level's crossing in `cascode`
+and `wilson` (run K of `doc/study-ladder-ramp.md`).
 
 ## Budgets
 
@@ -219,13 +237,16 @@ tightest case.
   short, wide devices of that kind.
 - **Input compliance.** In a wide-swing cascode V(IIN) is about one Vgs of the input device.
   In the n cascode cell at 1 µA it is 0.85 V (tt) and 0.90 V (ss). At 9 µA it must stay at
-  2.3 V or less, and `dc.vin_max_v` shows it at every corner and sample.
-- **Trip point.** In the study the first inverter trips at N8 = 1.76 V and the level-8
-  cascodes are saturated from 1.04 V, so the trip point lies inside the window. The clamped
-  design moves the trip point down to just above the clamp's 1 nA point (1.24 … 1.33 V).
+  2.3 V or less, and `dc.vin_max_v` shows it at every corner and sample. In the ramp benches it
+  is 0.80 … 0.91 V at tt, ss and ff, 3.0 and 3.3 V, in every style.
+- **Trip point.** The drawn comparator trips at 1.66 … 1.68 V at ss. In the ramp benches' window
+  decks at ss (each node forced, Iin = k µA) the window runs from 0.32 V (`cascode`) or 0.52 V
+  (`wilson`) up to 2.70 … 2.78 V at 3.0 V, so the trip lies 1.04 V or more inside it. In `basic`
+  the window is 0.98 … 2.41 V, 0.69 V either side at least.
 
 Each style's window is computed by hand and checked by a DC run of the cell before its layout
-is drawn, and the numbers go in the cell's note.
+is drawn, and the numbers go in the cell's note. The ladder's figures are in
+`doc/study-ladder-ramp.md` (Headroom).
 
 ### Supply
 
@@ -238,11 +259,16 @@ By hand at IIN = 8.5 µA, counting every branch as if it were fed from VDD:
 | IREF branch | 1 µA |
 | cascode, Wilson and clamp bias | 10 µA or less |
 | first inverters, 8 × 1 µA limiter | 8 µA or less |
+| keep-alive, about 58 nA into IIN and again in each of the eight copies | about 0.5 µA |
 | later inverters at rest | about 0 |
 | total | about 72 µA |
 
 We aim at 80 µA or less, against the specification's 150 µA, to leave room for the Monte Carlo
-spread.
+spread. The ramp benches measure the current into VDD alone, with IREF and IIN fed from outside,
+at Iin = k + ½ µA. The largest over tt, ss and ff at 3.0 and 3.3 V is 51.1 µA in `wilson` and
+51.3 µA in `cascode` (49.1 µA in `basic`), of which the keep-alive takes 0.46 … 0.48 µA (run K
+against run A of `doc/study-ladder-ramp.md`). The bench leaves out the n diode's Iin, which the
+front end supplies, and the trim DAC, which is not designed yet.
 
 ### Speed
 
@@ -287,6 +313,24 @@ in place to 0.02 nA. In the clamped 3/1 ladder, x is kicked by 6 mV and p by 3.6
 8's crossing, so the bias-line term still grows with k. Levels 7 and 8 sit above 0.3 LSB, and
 the lower trip point and the x capacitor must bring them under it.
 
+**Whole ladder.** The ramp benches (`benches/ladder_ramp_<style>.sp`) hold all eight levels, the
+real bias network, one input gate line, the drawn comparator cells and the wiring of the drawn
+unit and input arrays. With the keep-alive current and the 20 µm capacitor every level lags
+0.21 … 0.27 LSB in `cascode` and `wilson` at tt, ss and ff, 3.0 and 3.3 V, and `basic` lags
+0.34 … 0.47 LSB (run K of `doc/study-ladder-ramp.md`). At level 8 of `wilson` (tt, 3.3 V) the
+formula gives 0.215 LSB from the charge term (85.3 fF moving 0.302 V), 0.019 LSB from the gate
+line and 0.040 LSB from p's measured 0.77 mV, 0.275 LSB in all against 0.268 LSB on the bench
+(run E).
+
+**Keep-alive.** Without it, level 1 lags 0.36 … 0.40 LSB in `cascode` and `wilson` while levels
+2 … 8 stay at 0.27 LSB or less (run A of `doc/study-ladder-ramp.md`). On a ramp that starts from
+rest at Iin = 0 the input diode's gate sits near 0 V and the p gate line near VDD, and both must
+charge before the copies carry the input. The same ramp from 0.5 µA gives level 1 0.27 LSB (run D). The keep-alive keeps
+about 58 nA in the input path and takes about 43 nA off every node, so the path never rests at
+zero current. Its cost is a shift of every threshold by −14 … −16 nA alike (−0.015 LSB), which
+the trim and the absolute INL budget carry, about 0.5 µA of supply, and about 1.3 points more
+overshoot of the Wilson's IREF step from the 24 gates it puts on p.
+
 **Bias lines.** Our first answer to the kick was a cascode gate line of its own, held stiff,
 off the Wilson's x. That makes the Wilson oscillate. The Wilson with 3/10 units, 3/1 top
 devices and 36 units on p, with the cascodes on an ideal line, was stepped from IREF 1.00 µA to
@@ -296,7 +340,13 @@ of 231 … 243 ns at tt, ss and ff, and does not die out. With the cascodes on x
 overshoots by 97 … 100 % and still rings 9 µs later. With 1 pF from x to VSS
 (`cx=1p online=1`) the overshoot is 4.1 … 5.2 % and the current settles within 1 % in 1.1 µs.
 So the cascodes stay on x, and x gets a capacitor sized by the IREF step bench for 10 %
-overshoot or less and 1 % settling within 2 µs at tt, ss and ff.
+overshoot or less and 1 % settling within 2 µs at tt, ss and ff. In the whole ladder with the
+keep-alive (`benches/ladder_ramp_wilson.sp`, which steps IREF from 1.00 to 1.02 µA and follows
+level 1's sink), a `cap_cmim` of 20 µm × 20 µm (0.60 pF) gives 7.8 … 9.0 % and 1.23 … 1.36 µs at
+tt, ss and ff, 3.0 and 3.3 V, and 9.04 … 9.96 % at the kit's low capacitor corner (`cap_bcs`,
+3.3 V). 19 µm meets both limits at the typical capacitor but overshoots 10.84 % at `cap_bcs` and
+ff (run B of `doc/study-ladder-ramp.md`). The margin of 20 µm at that corner is 0.04 points, and
+21 µm would give 9.11 %.
 
 **Wiring.** Out1 of the extracted `mirror_n_cascode` carries 27 fF over a cell 157 µm long,
 about 0.2 fF a µm (a Magic `extract all` of the cell drawn by `cells/mirrors.tcl`,
@@ -308,8 +358,20 @@ by hand. Two layout rules follow.
   wires from the units then land on the cascode sources, which the clamp keeps still.
 - Nk carries 30 fF of wiring or less.
 
+The unit and input arrays drawn by the library and extracted by Magic, with routes estimated
+from a floorplan of the drawn sizes, bear this out (`benches/study/ladder_wiring.txt`,
+`doc/study-ladder-ramp.md`). In `cascode` and `wilson` the unit tracks (67 … 93 fF each) land on
+the cascode sources and the input tracks (42 … 69 fF) on the input cascodes' sources, and Nk
+carries 29.0 fF, of which 20.5 fF is the comparator cell's own extracted wiring. In `basic` the
+same tracks land on the nodes, 154 … 186 fF a node, and every level misses the ramp budget.
+
 The stretch row `settle` (a fixed ½ LSB overdrive) needs Q/0.5 µA + C_g/gm ≤ 500 ns. With
-13 fC and 56 ns that is about 80 ns by hand.
+13 fC and 56 ns that is about 80 ns by hand, but the hand figure counts only the rising edge. The
+step decks (`benches/ladder_step_<style>.sp`, tt, 3.3 V, run K) give 124 … 184 ns on the rising
+edge in `cascode` and `wilson`, and 479 … 665 ns on the falling edge, so `settle` is missed. Past
+its trip a node climbs until its p copy and cascode leave saturation, about 3.1 V at 3.3 V, and a
+falling step must bring it some 1.35 V back with ½ µA. The node's own 85 fF accounts for about
+230 ns of that, and we take the rest to be the p devices coming out of triode.
 
 ### Area
 
@@ -318,10 +380,23 @@ ring, for 52 device slots (8 units, 8 cascodes, 6 bias units and dummies), about
 (`mirror_n_cascode.area_um2` of `signoff run signoff/mirrors.toml`, 2026-12-24).
 `mirror_p_cascode` is 159.6 µm × 36.1 µm = 5,757 µm² (`mirror_p_cascode.area_um2`). The
 ladder needs 36 units, 36 short cascodes, the reference, trim and bias devices (about 60) and
-dummies, about 160 slots or 0.015 mm² at that density. The input path (nine 20/2 p devices with
-their cascodes and the n pair), eight comparators of about eight small devices each, the rings
-and the routing are not estimated from a drawing yet. We aim at 0.03 mm² or less against the
+dummies, about 160 slots or 0.015 mm² at that density. We aim at 0.03 mm² or less against the
 specification's 0.05 mm², and the ladder's slot count is the lever.
+
+The parts drawn so far already pass that aim. Each figure includes its ring.
+
+| part | size | area | from |
+|---|---|---|---|
+| unit array, 36 units and the reference with dummies | 453.2 µm × 25.6 µm | 11,589 µm² | `benches/study/ladder_wiring.txt` |
+| input array, nine 20/2 p devices with dummies | 141.0 µm × 36.8 µm | 5,193 µm² | `benches/study/ladder_wiring.txt` |
+| eight `comparator` cells | 32.1 µm × 42.5 µm each | 10,908 µm² | `benches/study/ladder_wiring.txt` |
+| `comparator_bias` | | 4,129 µm² | `doc/cells/comparator.md` |
+| x capacitor | 20 µm × 20 µm | 400 µm² | `doc/study-ladder-ramp.md` |
+| total | | 32,219 µm² | |
+
+The ladder's 36 cascodes, the input cascodes and n pair, the bias stacks, the keep-alive stacks,
+the trim DAC and the routing come on top, so the converter will lie above 0.03 mm². The eight
+comparators and their bias cell together take more than the unit array.
 
 ### Flow time
 
@@ -347,9 +422,10 @@ CI unless the measured times let CI carry them too.
 
 ## Benches that must run
 
-None of these exists yet. Thresholds are taken on a rising input, Tk being the input current
-at which Dk crosses VDD/2, and every figure uses the code that the trim search chose for that
-run.
+Of these, only the whole-ladder ramp and the IREF step of the Wilson bias exist, at schematic
+level and without the trim, in `benches/ladder_ramp_<style>.sp` (`doc/study-ladder-ramp.md`).
+Thresholds are taken on a rising input, Tk being the input current at which Dk crosses VDD/2,
+and every figure uses the code that the trim search chose for that run.
 
 | bench | what it shows | where it runs |
 |---|---|---|

@@ -3,24 +3,56 @@
 CI must finish one run of `.ci/run` within 60 minutes. We aim at 40 minutes on two cores, with
 50 CPU-minutes or less for adc8's sign-off and 5 or less for the mirrors'.
 
-The table was measured on 2026-12-24 on a clean clone of commit a23e7e3 (the mirror cells and
-their benches), on this machine with 8 cores, using `/usr/bin/time`. The 2-core rows ran under
-`taskset -c 0,1`.
+The table was measured on 2026-12-24 between 05:07 and 05:44 UTC in a clone of commit 93470bf
+that holds the uncommitted files of the working tree as they stood at 05:07 UTC (15 changed and
+33 new files, among them `cells/comparator.tcl`, `signoff/comparator.toml`, the step benches and
+the p Wilson's 6/7 upper devices). It ran on this machine with 8 cores, using `/usr/bin/time`.
+The 2-core rows ran under `taskset -c 0,1`. Other work shared the machine (load average 3 to 5
+at each start), so every step ran twice, and `make views` on 8 cores four times. The table gives
+the range of the runs, with CPU as user plus system time.
 
-| step | cores | wall | CPU (user) | what it runs |
+| step | cores | wall | CPU | what it runs |
 |---|---|---|---|---|
-| `make views` | 8 | 0.75 s | 0.60 s | cells/mirrors.tcl in batch Magic (4 cells and 4 kit device cells), xschem netlists of 4 schematics |
-| `make test` | 8 | 3.99 s | 2.86 s | 35 library tests in batch Magic, 38 tests of benches/measure/mirror.ctl in ngspice |
-| `make test` | 2 | 3.34 s | | the same |
-| `signoff run signoff/mirrors.toml` | 8 | 9.85 s | 49.45 s | lock, DRC (kit KLayout deck), LVS and PEX (Magic, netgen) of 2 cells, and the spec runs, 2 benches × (5 corners + 40 mismatch samples) = 90 ngspice runs |
-| `signoff run signoff/mirrors.toml` | 2 | 25.71 s | 44.82 s | the same |
-| `.ci/run` (whole) | 8 | 16.4 s | 59.5 s | make test, make views, the sign-off, the pending list |
+| `make views` | 8 | 3.1 … 5.8 s | 3.2 … 5.8 s | `cells/mirrors.tcl`, `cells/bounds.tcl` and `cells/comparator.tcl` in batch Magic (24 cells of ours and 22 kit device cells), xschem netlists of 24 schematics |
+| `make views` | 2 | 4.2 … 4.6 s | 4.2 … 4.6 s | the same |
+| `make test` | 8 | 40.2 … 44.6 s | 58.0 … 67.1 s | 404 cases in 8 suites, 399 passed and 5 listed misses |
+| `make test` | 2 | 45.7 … 50.7 s | 55.4 … 61.9 s | the same |
+| `signoff run signoff/mirrors.toml` | 8 | 27.8 … 37.7 s | 132 … 182 s | lock, DRC (kit KLayout deck), LVS and PEX (Magic, netgen) of 10 cells, and 280 ngspice runs |
+| `signoff run signoff/mirrors.toml` | 2 | 77.4 … 83.0 s | 145 … 157 s | the same |
+| `signoff run signoff/comparator.toml` | 8 | 16.0 … 18.0 s | 80.0 … 89.6 s | lock, DRC, LVS and PEX of 2 cells, and 20 ngspice runs |
+| `signoff run signoff/comparator.toml` | 2 | 38.5 … 39.8 s | 74.6 … 75.3 s | the same |
 
-The 90 ngspice runs of the mirror benches take about 45 CPU-seconds, about 0.5 s a run (one DC
-sweep of three points on the extracted netlist). The mirrors use under one of their 5
-CPU-minutes.
+Both sign-offs ended `SIGNOFF PASS` in every run, and the mirror runs gave identical
+`values.csv`. The counts of ngspice runs are those of the run folders under
+`build/signoff/*/spec/`:
 
-Not measured yet: adc8's benches, because the converter is not built, and `make gds`, which is
-not part of CI. Each adc8 bench is to be timed on the converter's first extracted netlist, and
-its count of runs times its time a run goes into this table. The counts are in `doc/adc8.md`
-under Flow time.
+| sign-off | benches | runs | one run at tt |
+|---|---|---|---|
+| mirrors | 6 DC benches × (5 corners + 40 mismatch samples) | 270 | 0.5 s (`mirror_p_wilson`) |
+| mirrors | 2 step benches × 5 corners | 10 | 2.3 s (n), 2.8 s (p) |
+| comparator | `comparator_dc` × 5 corners × 2 supplies | 10 | 0.65 s |
+| comparator | `comparator_delay` × 5 corners × 2 supplies | 10 | 5.9 s |
+
+The single runs were timed again by hand from the sign-off's own run folders, one at a time. The
+mirrors use at most about 3 of their 5 CPU-minutes. Taking 0.5 s for every DC run, the step
+benches are 4 % of the mirrors' runs but about 15 % of their ngspice time.
+
+`make test` is mostly serial, so two cores cost it little. Its suites took, one by one on 8 cores
+at 05:19 UTC:
+
+| suite | cases | wall | CPU |
+|---|---|---|---|
+| `tests/lib/run.sh` | 162 (2 listed misses) | 8.8 s | 8.7 s |
+| `tests/lib/interactive.sh` | 2 | 1.7 s | 1.6 s |
+| `tests/bench/run.sh` | 38 | 2.3 s | 2.5 s |
+| `tests/bench/comparator.sh` | 48 (1 listed miss) | 5.2 s | 5.3 s |
+| `tests/bench/step.sh` | 84 (2 listed misses) | 5.2 s | 5.5 s |
+| `tests/bench/xschem.sh` | 7 | 5.0 s | 5.2 s |
+| `tests/mc/run.sh` | 14 | 12.5 s | 36.6 s |
+| `tests/study/run.sh` | 49 | 0.9 s | 1.0 s |
+
+Not measured: `.ci/run` as a whole, because it was changed in the working tree after 05:07 UTC.
+adc8's benches are not measured either, because the converter is not built, nor is `make gds`,
+which is not part of CI. Each adc8 bench is to be timed on the converter's first extracted
+netlist, and its count of runs times its time a run goes into this table. The counts are in
+`doc/adc8.md` under Flow time.
