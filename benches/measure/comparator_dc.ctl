@@ -32,19 +32,23 @@ let nk_lo = nk_start
 let nk_hi = nk_stop
 let i_clamp = clamp_current
 
-if not (vsup gt 0 and vsup lt 1e30)
+if vsup gt 0 and vsup lt 1e30
+else
   echo "Error: comparator_dc.ctl: the supply source vdd is missing or not positive"
   set cmp_bad = 1
 end
-if not (abs(nk_rest) lt 1e30)
+if abs(nk_rest) lt 1e30
+else
   echo "Error: comparator_dc.ctl: the source vnk that forces nk is missing"
   set cmp_bad = 1
 end
-if not (nk_lo ge 0 and nk_hi le vsup and nk_hi - nk_lo ge 10 * coarse_step)
+if nk_lo ge 0 and nk_hi le vsup and nk_hi - nk_lo ge 10 * coarse_step
+else
   echo "Error: comparator_dc.ctl: nk_start and nk_stop must lie within 0 .. VDD, 0.1 V apart or more: missing or garbled"
   set cmp_bad = 1
 end
-if not (i_clamp gt 0 and i_clamp lt 1e-3)
+if i_clamp gt 0 and i_clamp lt 1e-3
+else
   echo "Error: comparator_dc.ctl: clamp_current must be a current between 0 and 1 mA: missing or garbled"
   set cmp_bad = 1
 end
@@ -58,7 +62,8 @@ if $cmp_bad eq 0
   let vn = unitvec(1) * 1e99
   let vn = v(nk)
   let n = length(vn)
-  if not (n ge 11 and abs(vn[0] - nk_lo) le 1e-6 and abs(vn[n - 1] - nk_hi) le 1e-6)
+  if n ge 11 and abs(vn[0] - nk_lo) le 1e-6 and abs(vn[n - 1] - nk_hi) le 1e-6
+  else
     echo "Error: comparator_dc.ctl: the coarse sweep of vnk did not run from nk_start to nk_stop (no convergence, or node nk missing)"
     set cmp_bad = 1
   end
@@ -68,7 +73,8 @@ if $cmp_bad eq 0
   let vd = v(dk)
   let isrc = unitvec(n) * 1e99
   let isrc = i(vnk)
-  if not (length(vd) eq n and vecmax(abs(vd)) lt 1e30 and length(isrc) eq n and vecmax(abs(isrc)) lt 1e30)
+  if length(vd) eq n and vecmax(abs(vd)) lt 1e30 and length(isrc) eq n and vecmax(abs(isrc)) lt 1e30
+  else
     echo "Error: comparator_dc.ctl: no finite dk or nk current over the sweep (node dk missing?)"
     set cmp_bad = 1
   end
@@ -115,7 +121,8 @@ if $cmp_bad eq 0
   let vd = unitvec(1) * 1e99
   let vd = v(dk)
   let n = length(vn)
-  if not (n ge fine_points and length(vd) eq n and abs(vn[0] - fine_lo) le 1e-5 and abs(vn[n - 1] - fine_hi) le 1e-5)
+  if n ge fine_points and length(vd) eq n and abs(vn[0] - fine_lo) le 1e-5 and abs(vn[n - 1] - fine_hi) le 1e-5
+  else
     echo "Error: comparator_dc.ctl: the fine sweep across the trip point did not converge"
     set cmp_bad = 1
   end
@@ -124,12 +131,12 @@ if $cmp_bad eq 0
   let index = vector(n - 1)
   let dk_high = vd gt vsup / 2
   let dk_step = dk_high[1, n - 1] - dk_high[0, n - 2]
-  if not (mean(dk_step gt 0) * (n - 1) eq 1 and mean(dk_step lt 0) * (n - 1) eq 0)
-    echo "Error: comparator_dc.ctl: dk does not cross VDD/2 exactly once, upwards, in the fine sweep"
-    set cmp_bad = 1
-  else
+  if mean(dk_step gt 0) * (n - 1) eq 1 and mean(dk_step lt 0) * (n - 1) eq 0
     let k = vecmax(index * (dk_step gt 0))
     let trip = vn[k] + (vsup / 2 - vd[k]) * (vn[k + 1] - vn[k]) / (vd[k + 1] - vd[k])
+  else
+    echo "Error: comparator_dc.ctl: dk does not cross VDD/2 exactly once, upwards, in the fine sweep"
+    set cmp_bad = 1
   end
 end
 
@@ -144,7 +151,8 @@ if $cmp_bad eq 0
   let isrc = unitvec(1) * 1e99
   let isrc = i(vnk)
   let n = length(vn)
-  if not (n ge fine_points and length(isrc) eq n and abs(vn[0] - fine_lo) le 1e-5 and abs(vn[n - 1] - fine_hi) le 1e-5)
+  if n ge fine_points and length(isrc) eq n and abs(vn[0] - fine_lo) le 1e-5 and abs(vn[n - 1] - fine_hi) le 1e-5
+  else
     echo "Error: comparator_dc.ctl: the fine sweep across the clamp level did not converge"
     set cmp_bad = 1
   end
@@ -153,12 +161,12 @@ if $cmp_bad eq 0
   let index = vector(n - 1)
   let i_high = isrc gt i_clamp
   let i_step = i_high[1, n - 1] - i_high[0, n - 2]
-  if not (mean(i_step lt 0) * (n - 1) eq 1 and mean(i_step gt 0) * (n - 1) eq 0)
-    echo "Error: comparator_dc.ctl: the current into nk does not cross clamp_current exactly once, downwards, in the fine sweep"
-    set cmp_bad = 1
-  else
+  if mean(i_step lt 0) * (n - 1) eq 1 and mean(i_step gt 0) * (n - 1) eq 0
     let k = vecmax(index * (i_step lt 0))
     let clamp = vn[k] + (i_clamp - isrc[k]) * (vn[k + 1] - vn[k]) / (isrc[k + 1] - isrc[k])
+  else
+    echo "Error: comparator_dc.ctl: the current into nk does not cross clamp_current exactly once, downwards, in the fine sweep"
+    set cmp_bad = 1
   end
 end
 
@@ -175,7 +183,8 @@ if $cmp_bad eq 0
       let leak = isrc
     end
   end
-  if not (abs(leak) lt 1e30)
+  if abs(leak) lt 1e30
+  else
     echo "Error: comparator_dc.ctl: no operating point with nk at the trip point"
     set cmp_bad = 1
   end
@@ -185,7 +194,8 @@ end
 * RESULT
 * A value counts as finite when |x| < 1e30. The test is written so that a nan fails it too.
 if $cmp_bad eq 0
-  if not (abs(trip) lt 1e30 and abs(clamp) lt 1e30 and abs(leak) lt 1e30)
+  if abs(trip) lt 1e30 and abs(clamp) lt 1e30 and abs(leak) lt 1e30
+  else
     echo "Error: comparator_dc.ctl: a figure is not a finite number"
     set cmp_bad = 1
   end

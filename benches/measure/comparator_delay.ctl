@@ -21,15 +21,18 @@ let i_sink = @isink[dc]
 let t_end = t_stop
 let pw = @istep[pwl]
 
-if not (vsup gt 0 and vsup lt 1e30)
+if vsup gt 0 and vsup lt 1e30
+else
   echo "Error: comparator_delay.ctl: the supply source vdd is missing or not positive"
   set cmp_bad = 1
 end
-if not (i_sink gt 0 and i_sink lt 1e30)
+if i_sink gt 0 and i_sink lt 1e30
+else
   echo "Error: comparator_delay.ctl: the sink isink on nk is missing or not positive"
   set cmp_bad = 1
 end
-if not (t_end gt 0 and t_end lt 1)
+if t_end gt 0 and t_end lt 1
+else
   echo "Error: comparator_delay.ctl: t_stop must be a time between 0 and 1 s: missing or garbled"
   set cmp_bad = 1
 end
@@ -38,20 +41,22 @@ end
 * Three points, (0, i0) (t1, i0) (t2, i1), with i0 under the sink's current and i1 over it.
 * The delay counts from the middle of the edge, (t1 + t2) / 2.
 if $cmp_bad eq 0
-  if not (length(pw) eq 6 and pw[0] lt 1e30)
-    echo "Error: comparator_delay.ctl: istep must hold pwl(0 i0 t1 i0 t2 i1), one step"
-    set cmp_bad = 1
-  else
-    if not (pw[0] eq 0 and pw[2] gt 0 and pw[4] gt pw[2] and pw[4] lt t_end and pw[3] eq pw[1])
+  if length(pw) eq 6 and pw[0] lt 1e30
+    if pw[0] eq 0 and pw[2] gt 0 and pw[4] gt pw[2] and pw[4] lt t_end and pw[3] eq pw[1]
+    else
       echo "Error: comparator_delay.ctl: istep must hold pwl(0 i0 t1 i0 t2 i1) with 0 < t1 < t2 < t_stop"
       set cmp_bad = 1
     end
-    if not (pw[1] lt i_sink and pw[5] gt i_sink)
+    if pw[1] lt i_sink and pw[5] gt i_sink
+    else
       echo "Error: comparator_delay.ctl: istep must step from under the current of isink to over it"
       set cmp_bad = 1
     end
     let t_edge = pw[2]
     let t_mid = (pw[2] + pw[4]) / 2
+  else
+    echo "Error: comparator_delay.ctl: istep must hold pwl(0 i0 t1 i0 t2 i1), one step"
+    set cmp_bad = 1
   end
 end
 
@@ -62,7 +67,8 @@ if $cmp_bad eq 0
   tran $&t_max $&t_end 0 $&t_max
   let t_last = 1e99
   let t_last = time[length(time) - 1]
-  if not (abs(t_last - t_end) le 1e-6 * t_end)
+  if abs(t_last - t_end) le 1e-6 * t_end
+  else
     echo "Error: comparator_delay.ctl: the transient did not run to t_stop (no convergence)"
     set cmp_bad = 1
   end
@@ -74,7 +80,8 @@ if $cmp_bad eq 0
   let n = length(time)
   let vd = unitvec(1) * 1e99
   let vd = v(dk)
-  if not (length(vd) eq n and vecmax(abs(vd)) lt 1e30)
+  if length(vd) eq n and vecmax(abs(vd)) lt 1e30
+  else
     echo "Error: comparator_delay.ctl: no finite dk over the transient (node dk missing?)"
     set cmp_bad = 1
   end
@@ -102,7 +109,8 @@ end
 
 * RESULT
 if $cmp_bad eq 0
-  if not (abs(t_cross) lt 1e30 and t_cross gt t_edge)
+  if abs(t_cross) lt 1e30 and t_cross gt t_edge
+  else
     echo "Error: comparator_delay.ctl: the delay is not a finite number"
     set cmp_bad = 1
   end

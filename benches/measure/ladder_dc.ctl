@@ -10,11 +10,13 @@ let lad_vdd = 1e99
 let lad_vdd = @vdd[dc]
 let lad_ctl0 = 1e99
 let lad_ctl0 = @vctl[dc]
-if not (lad_vdd gt 0 and lad_vdd lt 10)
+if lad_vdd gt 0 and lad_vdd lt 10
+else
   echo "Error: ladder_dc.ctl: the supply source vdd is missing or not positive"
   set ladder_fault
 end
-if not (abs(lad_ctl0) lt 1e30)
+if abs(lad_ctl0) lt 1e30
+else
   echo "Error: ladder_dc.ctl: the input control source vctl is missing"
   set ladder_fault
 end
@@ -32,7 +34,8 @@ let lad_n = 0
 let lad_n = length(v(ctl))
 let lad_last = 0
 let lad_last = v(ctl)[lad_n - 1]
-if not (lad_n eq 221 and abs(lad_last - 11) lt 1e-9)
+if lad_n eq 221 and abs(lad_last - 11) lt 1e-9
+else
   echo "Error: ladder_dc.ctl: the sweep of vctl over 0 .. 11 did not run to its end (no convergence, or node ctl missing)"
   quit 1
 end
@@ -45,23 +48,23 @@ foreach k 1 2 3 4 5 6 7 8
   let lad_d0 = v(d{$k})[0]
   let lad_tc = -1
   meas dc lad_tc when v(d{$k})=$lad_half rise=1
-  if not (lad_d0 lt $lad_half and lad_tc gt 0 and lad_tc lt 11)
+  if lad_d0 lt $lad_half and lad_tc gt 0 and lad_tc lt 11
+    set lad_tc = ( $lad_tc "$&lad_tc" )
+  else
     echo "Error: ladder_dc.ctl: D$k does not rise through VDD/2 between 0 and 11 uA (node d$k missing, or no crossing)"
     set ladder_fault
     set lad_tc = ( $lad_tc 0 )
-  else
-    set lad_tc = ( $lad_tc "$&lad_tc" )
   end
 end
 
 * input pin at 9 uA and supply current midway between thresholds, current into vdd alone
 let lad_vin9 = 1e99
 meas dc lad_vin9 find v(inp) at=9
-if not (abs(lad_vin9) lt 1e30)
+if abs(lad_vin9) lt 1e30
+  set lad_vin9 = "$&lad_vin9"
+else
   echo "Error: ladder_dc.ctl: no voltage on the input pin inp at 9 uA"
   set ladder_fault
-else
-  set lad_vin9 = "$&lad_vin9"
 end
 let lad_idd = -i(vdd) * 1e6
 set lad_idd = ( )
@@ -69,12 +72,12 @@ foreach j 1 2 3 4 5 6 7 8 9
   let lad_at = $j - 0.5
   let lad_i = 1e99
   meas dc lad_i find lad_idd at=$&lad_at
-  if not (abs(lad_i) lt 1e30)
+  if abs(lad_i) lt 1e30
+    set lad_idd = ( $lad_idd "$&lad_i" )
+  else
     echo "Error: ladder_dc.ctl: no supply current at $&lad_at uA"
     set ladder_fault
     set lad_idd = ( $lad_idd 0 )
-  else
-    set lad_idd = ( $lad_idd "$&lad_i" )
   end
 end
 if $?ladder_fault
@@ -93,12 +96,20 @@ foreach k 1 2 3 4 5 6 7 8
   let lad_n = length(v(ctl))
   let lad_t = -1
   meas dc lad_t when v(d{$k})=$lad_half rise=1
-  if not (lad_n eq 61 and lad_t gt lad_lo and lad_t lt lad_hi)
+  * the sweep made a new plot, so the bounds are made again in it
+  let lad_lo = $lad_tc[$k] - 0.06
+  let lad_hi = $lad_tc[$k] + 0.06
+  * 60 or 61 points, as the sweep's rounding falls, from lad_lo to within a step of lad_hi
+  let lad_first = 1e99
+  let lad_last = -1e99
+  let lad_first = v(ctl)[0]
+  let lad_last = v(ctl)[lad_n - 1]
+  if lad_n ge 60 and lad_n le 61 and abs(lad_first - lad_lo) lt 1e-6 and lad_last gt lad_hi - 0.0021 and lad_t gt lad_lo and lad_t lt lad_hi
+    set lad_tdc = ( $lad_tdc "$&lad_t" )
+  else
     echo "Error: ladder_dc.ctl: the fine sweep of level $k did not converge or lost its crossing"
     set ladder_fault
     set lad_tdc = ( $lad_tdc 0 )
-  else
-    set lad_tdc = ( $lad_tdc "$&lad_t" )
   end
 end
 setplot $lad_dcplot

@@ -10,11 +10,13 @@ let lad_i0 = 1e99
 let lad_i0 = @iref[dc]
 let lad_step = 1e99
 let lad_step = iref_step_ua * 1e-6
-if not (lad_i0 gt 0 and lad_i0 lt 1e-3)
+if lad_i0 gt 0 and lad_i0 lt 1e-3
+else
   echo "Error: ladder_iref.ctl: the source iref is missing or not positive"
   set ladder_fault
 end
-if not (abs(lad_step) gt 0 and abs(lad_step) lt 1e-3)
+if abs(lad_step) gt 0 and abs(lad_step) lt 1e-3
+else
   echo "Error: ladder_iref.ctl: iref_step_ua must be a nonzero number: missing or garbled"
   set ladder_fault
 end
@@ -47,7 +49,13 @@ let lad_u1 = i(vms1)
 alter iref dc = $lad_i0
 let lad_du = 1e99
 let lad_du = {$lad_op1}.lad_u1 - {$lad_op0}.lad_u0
-if not (abs({$lad_op0}.lad_u0) lt 1 and abs({$lad_op1}.lad_u1) lt 1 and lad_du * $lad_step gt 0)
+* an if does not read a plot-qualified vector, so the end points are copied here first
+let lad_a0 = 1e99
+let lad_a0 = abs({$lad_op0}.lad_u0)
+let lad_a1 = 1e99
+let lad_a1 = abs({$lad_op1}.lad_u1)
+if lad_a0 lt 1 and lad_a1 lt 1 and lad_du * $lad_step gt 0
+else
   echo "Error: ladder_iref.ctl: the step does not move the unit current in vms1 the way IREF moves (vms1 missing, or no operating point)"
   quit 1
 end
@@ -60,7 +68,8 @@ alter @iref[pwl] = [ 0 $lad_i0 1e-6 $lad_i0 $&lad_t1 $lad_i1 ]
 tran 1n 10u 0 5n
 let lad_tend = 0
 let lad_tend = time[length(time) - 1]
-if not (abs(lad_tend - 10e-6) lt 1e-12)
+if abs(lad_tend - 10e-6) lt 1e-12
+else
   echo "Error: ladder_iref.ctl: the step run stopped before its end (no convergence)"
   quit 1
 end
@@ -72,7 +81,8 @@ let lad_pre_hi = 1e99
 let lad_pre_lo = -1e99
 meas tran lad_pre_hi max lad_e from=0 to=0.99e-6
 meas tran lad_pre_lo min lad_e from=0 to=0.99e-6
-if not (abs(lad_pre_hi + 1) lt 0.01 and abs(lad_pre_lo + 1) lt 0.01)
+if abs(lad_pre_hi + 1) lt 0.01 and abs(lad_pre_lo + 1) lt 0.01
+else
   echo "Error: ladder_iref.ctl: the unit current moves by more than 1 % of the step before it (an operating point not settled)"
   quit 1
 end
@@ -90,7 +100,8 @@ end
 let lad_abs = abs(lad_e)
 let lad_tl = -1
 meas tran lad_tl when lad_abs=0.01 cross=LAST
-if not (abs(lad_peak) lt 1e6 and lad_tl gt 1e-6)
+if abs(lad_peak) lt 1e6 and lad_tl gt 1e-6
+else
   echo "Error: ladder_iref.ctl: the unit current's response was not read"
   quit 1
 end

@@ -6,11 +6,13 @@ unset ladder_fault
 
 * THRESHOLDS
 * ladder_dc.ctl runs first and leaves each level's DC threshold, its sweep plot and VDD/2.
-if not ( $?lad_tdc and $?lad_dcplot and $?lad_half )
+if  $?lad_tdc and $?lad_dcplot and $?lad_half 
+else
   echo "Error: ladder_ramp.ctl: no DC thresholds: include ladder_dc.ctl before this file"
   quit 1
 end
-if not ( $#lad_tdc eq 8 )
+if  $#lad_tdc eq 8 
+else
   echo "Error: ladder_ramp.ctl: ladder_dc.ctl left $#lad_tdc thresholds, not 8"
   quit 1
 end
@@ -24,15 +26,18 @@ let lad_from = 1e99
 let lad_from = ramp_from_ua
 let lad_budget = 1e99
 let lad_budget = lag_budget_lsb
-if not (lad_slope gt 0 and lad_slope lt 100)
+if lad_slope gt 0 and lad_slope lt 100
+else
   echo "Error: ladder_ramp.ctl: ramp_ua_per_us must be a positive number: missing or garbled"
   set ladder_fault
 end
-if not (lad_from ge 0 and lad_from lt $lad_tdc[1] - 0.1)
+if lad_from ge 0 and lad_from lt $lad_tdc[1] - 0.1
+else
   echo "Error: ladder_ramp.ctl: ramp_from_ua must lie from 0 up to 0.1 uA below level 1: missing or garbled"
   set ladder_fault
 end
-if not (lad_budget gt 0 and lad_budget lt 10)
+if lad_budget gt 0 and lad_budget lt 10
+else
   echo "Error: ladder_ramp.ctl: lag_budget_lsb must be a positive number: missing or garbled"
   set ladder_fault
 end
@@ -45,7 +50,8 @@ foreach line x cas vbp vbn
   if lad_flag eq 1
     set lad_lines = ( $lad_lines $line )
   else
-    if not (lad_flag eq 0)
+    if lad_flag eq 0
+    else
       echo "Error: ladder_ramp.ctl: kick_$line must be 0 or 1: missing or garbled"
       set ladder_fault
     end
@@ -68,7 +74,8 @@ tran 1n $lad_tstop 0 5n
 set lad_trplot = $curplot
 let lad_tend = 0
 let lad_tend = time[length(time) - 1]
-if not (abs(lad_tend - $lad_tstop) lt 1e-12)
+if abs(lad_tend - $lad_tstop) lt 1e-12
+else
   echo "Error: ladder_ramp.ctl: the ramp stopped before its end (no convergence)"
   quit 1
 end
@@ -88,14 +95,14 @@ foreach k 1 2 3 4 5 6 7 8
     meas tran lad_it find v(ctl) at=$&lad_tt
   end
   let lad_lg = lad_it - $lad_tdc[$k]
-  if not (lad_tt gt 0 and lad_it gt 0 and lad_it lt 11)
+  if lad_tt gt 0 and lad_it gt 0 and lad_it lt 11
+    set lad_ttr = ( $lad_ttr "$&lad_it" )
+    set lad_lag = ( $lad_lag "$&lad_lg" )
+  else
     echo "Error: ladder_ramp.ctl: D$k does not rise through VDD/2 on the ramp to 11 uA (node d$k missing, or no crossing)"
     set ladder_fault
     set lad_ttr = ( $lad_ttr 0 )
     set lad_lag = ( $lad_lag 0 )
-  else
-    set lad_ttr = ( $lad_ttr "$&lad_it" )
-    set lad_lag = ( $lad_lag "$&lad_lg" )
   end
   let lad_i = floor(lad_it / 0.05)
   let lad_f = lad_it / 0.05 - lad_i
@@ -107,12 +114,12 @@ foreach k 1 2 3 4 5 6 7 8
       let lad_vd = (1 - lad_f) * {$lad_dcplot}.v($line)[lad_i] + lad_f * {$lad_dcplot}.v($line)[lad_i + 1]
     end
     let lad_kv = 1000 * (lad_vt - lad_vd)
-    if not (abs(lad_kv) lt 1e6)
+    if abs(lad_kv) lt 1e6
+      set lad_kick = ( $lad_kick "$&lad_kv" )
+    else
       echo "Error: ladder_ramp.ctl: no kick on line $line at D$k's crossing (node $line missing?)"
       set ladder_fault
       set lad_kick = ( $lad_kick 0 )
-    else
-      set lad_kick = ( $lad_kick "$&lad_kv" )
     end
   end
 end

@@ -9,7 +9,8 @@ let lad_vdd = 1e99
 let lad_vdd = @vdd[dc]
 let lad_ctl0 = 1e99
 let lad_ctl0 = @vctl[dc]
-if not (lad_vdd gt 0 and lad_vdd lt 10 and abs(lad_ctl0) lt 1e30)
+if lad_vdd gt 0 and lad_vdd lt 10 and abs(lad_ctl0) lt 1e30
+else
   echo "Error: ladder_step.ctl: the supply source vdd or the input control source vctl is missing"
   quit 1
 end
@@ -37,7 +38,8 @@ alter @vctl[pwl] = [ $lad_pwl ]
 tran 1n 49u 0 2n
 let lad_tend = 0
 let lad_tend = time[length(time) - 1]
-if not (abs(lad_tend - 49e-6) lt 1e-12)
+if abs(lad_tend - 49e-6) lt 1e-12
+else
   echo "Error: ladder_step.ctl: the step run stopped before its end (no convergence)"
   quit 1
 end
@@ -55,14 +57,14 @@ foreach k 1 2 3 4 5 6 7 8
   meas tran lad_tf when v(d{$k})=$lad_half fall=1 td=$&lad_dn
   let lad_dr = (lad_tr - lad_up) * 1e9
   let lad_df = (lad_tf - lad_dn) * 1e9
-  if not (lad_dr gt 0 and lad_dr lt 2000 and lad_df gt 0 and lad_df lt 2000)
+  if lad_dr gt 0 and lad_dr lt 2000 and lad_df gt 0 and lad_df lt 2000
+    set lad_rise = ( $lad_rise "$&lad_dr" )
+    set lad_fall = ( $lad_fall "$&lad_df" )
+  else
     echo "Error: ladder_step.ctl: D$k does not follow its steps within 2 us (node d$k missing?)"
     set ladder_fault
     set lad_rise = ( $lad_rise 0 )
     set lad_fall = ( $lad_fall 0 )
-  else
-    set lad_rise = ( $lad_rise "$&lad_dr" )
-    set lad_fall = ( $lad_fall "$&lad_df" )
   end
 end
 if $?ladder_fault

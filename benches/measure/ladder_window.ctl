@@ -13,7 +13,8 @@ let lad_f0 = 1e99
 let lad_f0 = @vforce[dc]
 let lad_ctl0 = 1e99
 let lad_ctl0 = @vctl[dc]
-if not (lad_vdd gt 0 and lad_vdd lt 10 and abs(lad_f0) lt 1e30 and abs(lad_ctl0) lt 1e30)
+if lad_vdd gt 0 and lad_vdd lt 10 and abs(lad_f0) lt 1e30 and abs(lad_ctl0) lt 1e30
+else
   echo "Error: ladder_window.ctl: the source vdd, vforce or vctl is missing"
   quit 1
 end
@@ -21,7 +22,8 @@ let lad_half = lad_vdd / 2
 set lad_half = "$&lad_half"
 let lad_iref = 1e99
 let lad_iref = @iref[dc]
-if not (lad_iref gt 0 and lad_iref lt 1e-3)
+if lad_iref gt 0 and lad_iref lt 1e-3
+else
   echo "Error: ladder_window.ctl: the source iref is missing or not positive"
   quit 1
 end
@@ -63,10 +65,7 @@ foreach k 1 2 3 4 5 6 7 8
     meas dc lad_lo when lad_es=0.005 cross=LAST from=0 to=$&lad_trip
     meas dc lad_hi when lad_ec=0.005 cross=1 from=$&lad_trip to=$&lad_vdd
   end
-  if not (lad_ok and lad_lo gt 0 and lad_lo lt lad_trip and lad_hi gt lad_trip)
-    echo "Error: ladder_window.ctl: level $k: no trip, no window edge or no current (sweep not converged, or vmc$k, vms$k, d$k missing)"
-    set ladder_fault
-  else
+  if lad_ok and lad_lo gt 0 and lad_lo lt lad_trip and lad_hi gt lad_trip
     let lad_cerr = 100 * (lad_ic / ($k * 1e-6) - 1)
     let lad_serr = 100 * (lad_is / ($k * $lad_iref) - 1)
     let lad_m = lad_trip - lad_lo
@@ -79,6 +78,9 @@ foreach k 1 2 3 4 5 6 7 8
     set lad_wcerr = ( $lad_wcerr "$&lad_cerr" )
     set lad_wserr = ( $lad_wserr "$&lad_serr" )
     set lad_wm = ( $lad_wm "$&lad_m" )
+  else
+    echo "Error: ladder_window.ctl: level $k: no trip, no window edge or no current (sweep not converged, or vmc$k, vms$k, d$k missing)"
+    set ladder_fault
   end
 end
 if $?ladder_fault

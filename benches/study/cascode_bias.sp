@@ -133,15 +133,15 @@ while j le 7
   let vdsat_u = {$unit}[vdss]
   let vx = 1e99
   let vx = v($xo)
-  if not (abs(worst) lt 1e30 and abs(vds_u - vx) lt 1m and abs(vdsat_u) lt 1e30)
-    echo "MISS ratio_err_pct_$v: the operating point or out1's unit ($unit, node $xo) cannot be read"
-    let misses = misses + 1
-  else
+  if abs(worst) lt 1e30 and abs(vds_u - vx) lt 1m and abs(vdsat_u) lt 1e30
     let vb = v(ibias_$v)
     echo "ratio_err_pct_$v = $&worst"
     echo "ibias_v_$v = $&vb"
     echo "unit_vds_v_$v = $&vds_u"
     echo "unit_vdsat_v_$v = $&vdsat_u"
+  else
+    echo "MISS ratio_err_pct_$v: the operating point or out1's unit ($unit, node $xo) cannot be read"
+    let misses = misses + 1
   end
 
   * KNEE OF OUT1
@@ -149,10 +149,7 @@ while j le 7
   dc vout1_$v 0 $&vhalf $&step
   let vs = 1e99
   let vs = v(out1_$v)
-  if not (length(vs) eq imid + 1 and abs(vs[imid] - vhalf) lt 1u and abs(vs[0]) lt 1u)
-    echo "MISS knee_v_$v: the sweep of out1 did not run over 0 .. VDD/2"
-    let misses = misses + 1
-  else
+  if length(vs) eq imid + 1 and abs(vs[imid] - vhalf) lt 1u and abs(vs[0]) lt 1u
     let err = -i(vout1_$v) / 1u - 1
     let k = imid
     let edge = -1
@@ -176,6 +173,9 @@ while j le 7
       let knee = vs[edge + 1] + (vs[edge] - vs[edge + 1]) * (-tol - err[edge + 1]) / (err[edge] - err[edge + 1])
       echo "knee_v_$v = $&knee"
     end
+  else
+    echo "MISS knee_v_$v: the sweep of out1 did not run over 0 .. VDD/2"
+    let misses = misses + 1
   end
   let j = j + 1
 end

@@ -7,14 +7,16 @@ set noaskquit
 * Level hand_level of a cascode-style deck, after ladder_dc.ctl and ladder_ramp.ctl.
 let hk = 1e99
 let hk = hand_level
-if not (hk ge 1 and hk le 8 and $?lad_tdc and $?lad_trplot)
+if hk ge 1 and hk le 8 and $?lad_tdc and $?lad_trplot
+else
   echo "MISS hand: hand_level 1 .. 8, ladder_dc.ctl and ladder_ramp.ctl are needed"
   quit 1
 end
 set hk = "$&hk"
 let hk_keep = 1e99
 let hk_keep = keep_alive
-if not (hk_keep eq 0 or hk_keep eq 1)
+if hk_keep eq 0 or hk_keep eq 1
+else
   echo "MISS hand: the deck's keep_alive must be 0 or 1: missing or garbled"
   quit 1
 end

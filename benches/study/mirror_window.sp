@@ -49,10 +49,7 @@ foreach tag 30 33
   let vds_u = @n.xn.x1.xm19.nsg13_hv_nmos[vds]
   let vds_c = 1e99
   let vds_c = @n.xn.x1.xm32.nsg13_hv_nmos[vds]
-  if not (abs(vds_u - v(xn.x1.x5)) lt 1m and abs(vds_c - (v(out1_n) - v(xn.x1.x5))) lt 1m)
-    echo "MISS n_unit_vds_v_vdd$tag: XM19 / XM32 are not out1's unit and cascode in this netlist"
-    let misses = misses + 1
-  else
+  if abs(vds_u - v(xn.x1.x5)) lt 1m and abs(vds_c - (v(out1_n) - v(xn.x1.x5))) lt 1m
     let n_iin_v = v(iin_n)
     let n_ibias_v = v(ibias_n)
     let n_x_diode_v = v(xn.x1.x4)
@@ -73,15 +70,15 @@ foreach tag 30 33
     echo "n_casc_vds_v_vdd$tag = $&n_casc_vds_v"
     echo "n_casc_vdsat_v_vdd$tag = $&n_casc_vdsat_v"
     echo "n_casc_vov_v_vdd$tag = $&n_casc_vov_v"
+  else
+    echo "MISS n_unit_vds_v_vdd$tag: XM19 / XM32 are not out1's unit and cascode in this netlist"
+    let misses = misses + 1
   end
   let vds_u = 1e99
   let vds_u = @n.xp.x1.xm19.nsg13_hv_pmos[vds]
   let vds_c = 1e99
   let vds_c = @n.xp.x1.xm32.nsg13_hv_pmos[vds]
-  if not (abs(vds_u - (vdd_v - v(xp.x1.x5))) lt 1m and abs(vds_c - (v(xp.x1.x5) - v(out1_p))) lt 1m)
-    echo "MISS p_unit_vds_v_vdd$tag: XM19 / XM32 are not out1's unit and cascode in this netlist"
-    let misses = misses + 1
-  else
+  if abs(vds_u - (vdd_v - v(xp.x1.x5))) lt 1m and abs(vds_c - (v(xp.x1.x5) - v(out1_p))) lt 1m
     let p_iin_v = v(iin_p)
     let p_ibias_v = v(ibias_p)
     let p_x_diode_v = v(xp.x1.x4)
@@ -102,6 +99,9 @@ foreach tag 30 33
     echo "p_casc_vds_v_vdd$tag = $&p_casc_vds_v"
     echo "p_casc_vdsat_v_vdd$tag = $&p_casc_vdsat_v"
     echo "p_casc_vov_v_vdd$tag = $&p_casc_vov_v"
+  else
+    echo "MISS p_unit_vds_v_vdd$tag: XM19 / XM32 are not out1's unit and cascode in this netlist"
+    let misses = misses + 1
   end
 
   * N WINDOW
@@ -112,11 +112,9 @@ foreach tag 30 33
   let i1 = -i(vout1n)
   let xd = v(xn.x1.x4)
   let xo = v(xn.x1.x5)
-  if not (length(vs) gt imid and abs(vs[imid] - vdd_v / 2) lt 1u and abs(vs[length(vs) - 1] - vdd_v) lt 1u)
-    echo "MISS n_out1_vmin_v_vdd$tag: the sweep of out1 did not run over 0 .. VDD"
-    let misses = misses + 1
-  else
-    if not (abs(xo[0] - vs[0]) lt 0.05 and xd[0] gt 0.1)
+  if length(vs) gt imid and abs(vs[imid] - vdd_v / 2) lt 1u and abs(vs[length(vs) - 1] - vdd_v) lt 1u
+    if abs(xo[0] - vs[0]) lt 0.05 and xd[0] gt 0.1
+    else
       echo "MISS n_out1_vmin_v_vdd$tag: x5 does not follow out1 at 0 V: the node names are not out1's"
       let misses = misses + 1
     end
@@ -141,6 +139,9 @@ foreach tag 30 33
       let n_out1_vmin_v = vs[edge + 1] + (vs[edge] - vs[edge + 1]) * (tol - err[edge + 1]) / (err[edge] - err[edge + 1])
       echo "n_out1_vmin_v_vdd$tag = $&n_out1_vmin_v"
     end
+  else
+    echo "MISS n_out1_vmin_v_vdd$tag: the sweep of out1 did not run over 0 .. VDD"
+    let misses = misses + 1
   end
 
   * P WINDOW
@@ -152,11 +153,9 @@ foreach tag 30 33
   let xd = v(xp.x1.x4)
   let xo = v(xp.x1.x5)
   let last = length(vs) - 1
-  if not (length(vs) gt imid and abs(vs[imid] - vdd_v / 2) lt 1u and abs(vs[last] - vdd_v) lt 1u)
-    echo "MISS p_out1_vmax_v_vdd$tag: the sweep of out1 did not run over 0 .. VDD"
-    let misses = misses + 1
-  else
-    if not (abs(xo[last] - vs[last]) lt 0.05 and xd[last] lt vdd_v - 0.1)
+  if length(vs) gt imid and abs(vs[imid] - vdd_v / 2) lt 1u and abs(vs[last] - vdd_v) lt 1u
+    if abs(xo[last] - vs[last]) lt 0.05 and xd[last] lt vdd_v - 0.1
+    else
       echo "MISS p_out1_vmax_v_vdd$tag: x5 does not follow out1 at VDD: the node names are not out1's"
       let misses = misses + 1
     end
@@ -180,6 +179,9 @@ foreach tag 30 33
       let p_out1_vmax_v = vs[edge - 1] + (vs[edge] - vs[edge - 1]) * (tol - err[edge - 1]) / (err[edge] - err[edge - 1])
       echo "p_out1_vmax_v_vdd$tag = $&p_out1_vmax_v"
     end
+  else
+    echo "MISS p_out1_vmax_v_vdd$tag: the sweep of out1 did not run over 0 .. VDD"
+    let misses = misses + 1
   end
 end
 

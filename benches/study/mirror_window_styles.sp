@@ -83,10 +83,7 @@ foreach tag 30 33
     else
       let want = sg * (v(x{$c}.x1.p) - rail)
     end
-    if not (abs(vds_u - want) lt 1m)
-      echo "MISS {$name}_unit_vds_v_vdd$tag: XM16 is not out1's unit in this netlist"
-      set failed
-    else
+    if abs(vds_u - want) lt 1m
       let unit_vgs_v = @n.x{$c}.x1.xm16.nsg13_hv_{$kind}[vgs]
       let unit_vds_v = vds_u
       let unit_vdsat_v = @n.x{$c}.x1.xm16.nsg13_hv_{$kind}[vdss]
@@ -98,6 +95,9 @@ foreach tag 30 33
       echo "{$name}_unit_vds_v_vdd$tag = $&unit_vds_v"
       echo "{$name}_unit_vdsat_v_vdd$tag = $&unit_vdsat_v"
       echo "{$name}_unit_vov_v_vdd$tag = $&unit_vov_v"
+    else
+      echo "MISS {$name}_unit_vds_v_vdd$tag: XM16 is not out1's unit in this netlist"
+      set failed
     end
     if wil gt 0
       let h_p = sg * (v(x{$c}.x1.p) - rail)
@@ -107,10 +107,7 @@ foreach tag 30 33
       let vds_w = @n.x{$c}.x1.xm26.nsg13_hv_{$kind}[vds]
       let vds_w2 = 1e99
       let vds_w2 = @n.x{$c}.x1.xm23.nsg13_hv_{$kind}[vds]
-      if not (abs(vds_w - (h_out1 - h_p)) lt 1m and abs(vds_w2 - (sg * (v(out2_$c) - rail) - h_x2)) lt 1m)
-        echo "MISS {$name}_upper_vds_v_vdd$tag: XM26 / XM23 are not the upper devices of out1 / out2"
-        set failed
-      else
+      if abs(vds_w - (h_out1 - h_p)) lt 1m and abs(vds_w2 - (sg * (v(out2_$c) - rail) - h_x2)) lt 1m
         let upper_vgs_v = @n.x{$c}.x1.xm26.nsg13_hv_{$kind}[vgs]
         let upper_vds_v = vds_w
         let upper_vdsat_v = @n.x{$c}.x1.xm26.nsg13_hv_{$kind}[vdss]
@@ -126,6 +123,9 @@ foreach tag 30 33
         echo "{$name}_upper_vov_v_vdd$tag = $&upper_vov_v"
         echo "{$name}_upper2_vds_v_vdd$tag = $&upper2_vds_v"
         echo "{$name}_upper2_vdsat_v_vdd$tag = $&upper2_vdsat_v"
+      else
+        echo "MISS {$name}_upper_vds_v_vdd$tag: XM26 / XM23 are not the upper devices of out1 / out2"
+        set failed
       end
     end
     let next = $ci + 1
@@ -153,10 +153,7 @@ foreach tag 30 33
         let io = -sg * i(vout{$o}_$c)
         let vin = v(iin_$c)
         let last = length(vs) - 1
-        if not (length(vs) gt imid and abs(vs[imid] - vdd_v / 2) lt 1u and abs(vs[0]) lt 1u and abs(vs[last] - vdd_v) lt 1u)
-          echo "MISS {$name}_out{$o}_window_vdd$tag: the sweep of out$o did not run over 0 .. VDD"
-          set failed
-        else
+        if length(vs) gt imid and abs(vs[imid] - vdd_v / 2) lt 1u and abs(vs[0]) lt 1u and abs(vs[last] - vdd_v) lt 1u
           let err = abs(io / io[imid] - 1)
           let lo_err_pct = vecmax(err[0,imid]) * 100
           let hi_err_pct = vecmax(err[imid,last]) * 100
@@ -251,6 +248,9 @@ foreach tag 30 33
               echo "{$name}_out1_iin_rail_v_vdd$tag = $&vrail"
             end
           end
+        else
+          echo "MISS {$name}_out{$o}_window_vdd$tag: the sweep of out$o did not run over 0 .. VDD"
+          set failed
         end
       end
     end

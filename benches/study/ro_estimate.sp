@@ -36,14 +36,8 @@ foreach dev $devices
   let fig[4] = @{$path}[vgs]
   let fig[5] = @{$path}[vds]
   let fig[6] = @{$path}[vdss]
-  if not (fig[0] gt 0 and fig[0] lt 1e30 and fig[1] ge 0 and fig[1] lt 1e30 and fig[2] gt 0 and fig[2] lt 1e30)
-    echo "MISS $dev: gm, gmb or gds of $path not read or not positive"
-    set failed
-  else
-    if not (abs(fig[3] - 1) lt 0.05 and abs(fig[4]) lt 1e30 and abs(fig[5]) lt 1e30 and abs(fig[6]) lt 1e30)
-      echo "MISS $dev: $path does not carry 1 uA, or a voltage was not read"
-      set failed
-    else
+  if fig[0] gt 0 and fig[0] lt 1e30 and fig[1] ge 0 and fig[1] lt 1e30 and fig[2] gt 0 and fig[2] lt 1e30
+    if abs(fig[3] - 1) lt 0.05 and abs(fig[4]) lt 1e30 and abs(fig[5]) lt 1e30 and abs(fig[6]) lt 1e30
       let gm_us = fig[0]
       let gmb_us = fig[1]
       let gds_ns = fig[2]
@@ -58,7 +52,13 @@ foreach dev $devices
       echo "{$dev}_vgs_v = $&vgs_v"
       echo "{$dev}_vds_v = $&vds_v"
       echo "{$dev}_vdsat_v = $&vdsat_v"
+    else
+      echo "MISS $dev: $path does not carry 1 uA, or a voltage was not read"
+      set failed
     end
+  else
+    echo "MISS $dev: gm, gmb or gds of $path not read or not positive"
+    set failed
   end
 end
 
@@ -71,14 +71,14 @@ foreach cell $cells
   let node = vector(2) * 0 + 1e99
   let node[0] = abs(v(iin_$cell) - v($rail))
   let node[1] = abs(v(out1_$cell) - v($rail))
-  if not (node[0] lt 1e30 and node[1] lt 1e30)
-    echo "MISS $cell: iin_$cell or out1_$cell not read"
-    set failed
-  else
+  if node[0] lt 1e30 and node[1] lt 1e30
     let vin_v = node[0]
     let vout_v = node[1]
     echo "{$cell}_vin_v = $&vin_v"
     echo "{$cell}_vout_v = $&vout_v"
+  else
+    echo "MISS $cell: iin_$cell or out1_$cell not read"
+    set failed
   end
 end
 

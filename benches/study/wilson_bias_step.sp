@@ -67,10 +67,7 @@ meas tran imax max iu from=1u to=10u
 meas tran imin_late min iu from=8u to=10u
 meas tran imax_late max iu from=8u to=10u
 
-if not (i0 gt 0 and ifinal gt 0 and abs(ifinal - i0) gt 1e-6 and imax gt 0 and imin_late gt 0 and imax_late gt 0)
-  echo "MISS overshoot_pct: the unit current before or after the step was not measured"
-  let misses = misses + 1
-else
+if i0 gt 0 and ifinal gt 0 and abs(ifinal - i0) gt 1e-6 and imax gt 0 and imin_late gt 0 and imax_late gt 0
   echo "i0_ua = $&i0"
   echo "ifinal_ua = $&ifinal"
   echo "imax_ua = $&imax"
@@ -109,6 +106,9 @@ else
     let per = (c5 - c3) * 1e9
     echo "period_ns = $&per"
   end
+else
+  echo "MISS overshoot_pct: the unit current before or after the step was not measured"
+  let misses = misses + 1
 end
 
 if misses gt 0
