@@ -3,10 +3,22 @@
 CI must finish one run of `.ci/run` within 60 minutes. We aim at 40 minutes on two cores, with
 50 CPU-minutes or less for adc8's sign-off and 5 or less for the mirrors'.
 
-The table was measured on 2026-12-24 between 05:07 and 05:44 UTC in a clone of commit 93470bf
-that holds the uncommitted files of the working tree as they stood at 05:07 UTC (15 changed and
-33 new files, among them `cells/comparator.tcl`, `signoff/comparator.toml`, the step benches and
-the p Wilson's 6/7 upper devices). It ran on this machine with 8 cores, using `/usr/bin/time`.
+The first table is `.ci/run` as a whole, run from a clean clone of commit 23246b8 with an empty
+environment (no HOME), on this machine with 8 cores, on 2026-12-24 at 07:12 UTC (8 cores) and
+07:16 UTC (2 cores, under `taskset -c 0,1`), using the shell's `time`.
+
+| run | cores | wall | CPU (user) | what it runs |
+|---|---|---|---|---|
+| `.ci/run` | 8 | 84 s | 270 s | `make test` (452 passed, 5 listed misses), `make views`, both sign-offs, the pending list |
+| `.ci/run` | 2 | 176 s | 280 s | the same |
+
+In the 2-core run the mirrors' spec group took 64 s and the comparator's 62 s. Both sign-offs
+ended `SIGNOFF PASS` in both runs.
+
+The rest of this note was measured between 05:07 and 05:44 UTC in a clone of commit 93470bf
+that held the uncommitted files of the working tree as they stood at 05:07 UTC (the step
+benches, the p Wilson's 6/7 upper devices, the comparator cells with 20 follower replicas and
+no mismatch rows). It ran on this machine with 8 cores, using `/usr/bin/time`.
 The 2-core rows ran under `taskset -c 0,1`. Other work shared the machine (load average 3 to 5
 at each start), so every step ran twice, and `make views` on 8 cores four times. The table gives
 the range of the runs, with CPU as user plus system time.
@@ -30,7 +42,7 @@ Both sign-offs ended `SIGNOFF PASS` in every run, and the mirror runs gave ident
 |---|---|---|---|
 | mirrors | 6 DC benches × (5 corners + 40 mismatch samples) | 270 | 0.5 s (`mirror_p_wilson`) |
 | mirrors | 2 step benches × 5 corners | 10 | 2.3 s (n), 2.8 s (p) |
-| comparator | `comparator_dc` × 5 corners × 2 supplies | 10 | 0.65 s |
+| comparator | `comparator_dc` × 5 corners × 2 supplies, and since commit 135cd0b × 40 mismatch samples × 2 supplies at tt | 10, now 90 | 0.65 s |
 | comparator | `comparator_delay` × 5 corners × 2 supplies | 10 | 5.9 s |
 
 The single runs were timed again by hand from the sign-off's own run folders, one at a time. The
@@ -51,7 +63,9 @@ at 05:19 UTC:
 | `tests/mc/run.sh` | 14 | 12.5 s | 36.6 s |
 | `tests/study/run.sh` | 49 | 0.9 s | 1.0 s |
 
-Not measured: `.ci/run` as a whole, because it was changed in the working tree after 05:07 UTC.
+The ladder suite, `tests/bench/ladder.sh` (53 cases), joined `make test` after these runs and is
+counted in the first table's 452.
+
 adc8's benches are not measured either, because the converter is not built, nor is `make gds`,
 which is not part of CI. Each adc8 bench is to be timed on the converter's first extracted
 netlist, and its count of runs times its time a run goes into this table. The counts are in
