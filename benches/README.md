@@ -149,7 +149,10 @@ only the missing figures show the fault.
 in `doc/cells/comparator.md` from the xschem netlists in `build/views`, and the note gives its run
 loop. It reads the bias cell's devices by their numbers. Unless XM30 is a 10/1 replica and XM31
 and XM32 are the 0.44/10 stack, which is the drawn cell with 30 replicas, it prints
-`MISS replicas: ...` and quits with exit status 1.
+`MISS replicas: ...` and quits with exit status 1. `tests/study/hand.sh` runs it on the drawn
+netlists and on bias netlists with one replica fewer, one more (numbered as the library numbers
+it), a stack device of another width and no netlist, and requires that only the first prints
+its figures.
 
 ## Study decks
 
