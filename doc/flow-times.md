@@ -4,8 +4,8 @@ CI must finish one run of `.ci/run` within 60 minutes. We aim at 40 minutes on t
 50 CPU-minutes or less for adc8's sign-off and 5 or less for the mirrors'.
 
 The first table is `.ci/run` as a whole, run from a clean clone of commit 23246b8 with an empty
-environment (no HOME), on this machine with 8 cores, on 2026-12-24 at 07:12 UTC (8 cores) and
-07:16 UTC (2 cores, under `taskset -c 0,1`), using the shell's `time`.
+environment (no HOME), on this machine with 8 cores, on 2026-12-24 from 06:58 UTC (8 cores) and
+from 06:59 UTC (2 cores, under `taskset -c 0,1`), using the shell's `time`.
 
 | run | cores | wall | CPU (user) | what it runs |
 |---|---|---|---|---|
