@@ -42,7 +42,6 @@ proc gastrostim::schematic::sch_text {desc} {
         # labels sit on the symbol's pins at x - 150
         return $out
     }
-    set mixed [gastrostim::array::mixed $desc]
     set r 0
     foreach row [dict get $desc rows] {
         set sym [gastrostim::array::rowdev $desc $row]
@@ -58,9 +57,8 @@ proc gastrostim::schematic::sch_text {desc} {
                 # drain on the left strip unless the slot names the right
                 set dside [expr {[dict exists $slot drain] ? [dict get $slot drain] : "left"}]
                 set sside [expr {$dside eq "left" ? "right" : "left"}]
-                # The kit's pmos symbol has D at the bottom pin. Cells without mixed rows keep
-                # their drain on the top pin, which is the same device, as D and S are symmetric.
-                set dy [expr {$mixed && $sym eq "sg13_hv_pmos" ? 30 : -30}]
+                # the kit's pmos symbol has D at the bottom pin, its nmos symbol at the top
+                set dy [expr {$sym eq "sg13_hv_pmos" ? 30 : -30}]
                 foreach {dx dy net flip} [list 20 $dy [dict get $slot $dside] 1 -20 0 [dict get $slot gate] 0 \
                                               20 [expr {-$dy}] [dict get $slot $sside] 1 20 0 $body 1] {
                     append out "C {lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 $flip {name=l$n lab=$net}\n"
