@@ -81,12 +81,7 @@ proc gastrostim::mirror::cascode_desc {name dev w l wc lc ratio dummies pattern 
     set c1 [list iin ibias]
 
     # unit and cascode rows
-    set unit {}
-    set casc {}
-    for {set d 0} {$d < $dummies} {incr d} {
-        lappend unit [dict merge $dummy {lconn c0 rconn c0 gconn c0}]
-        lappend casc [dict merge $dummy {lconn c1 rconn c1 gconn c1}]
-    }
+    lassign [dummy_columns $dummy $dummies] unit casc
     set col $dummies
     foreach g $row {
         set out [expr {$g == 0 ? "iin" : "out$g"}]
@@ -113,10 +108,9 @@ proc gastrostim::mirror::cascode_desc {name dev w l wc lc ratio dummies pattern 
         if {$bottom ni $c0} {lappend c0 $bottom}
     }
 
-    for {set d 0} {$d < $dummies} {incr d} {
-        lappend unit [dict merge $dummy {lconn c0 rconn c0 gconn c0}]
-        lappend casc [dict merge $dummy {lconn c1 rconn c1 gconn c1}]
-    }
+    lassign [dummy_columns $dummy $dummies] lower higher
+    lappend unit {*}$lower
+    lappend casc {*}$higher
 
     # channels
     set outs {}
@@ -125,31 +119,37 @@ proc gastrostim::mirror::cascode_desc {name dev w l wc lc ratio dummies pattern 
     set c1 [lsearch -all -inline -not -exact $c1 $rail]
     lappend c1 $rail
 
-    # dummy rows
-    set rows {}
-    if {$dummies > 0} {
-        set ncol [llength $unit]
-        set below {}
-        set above {}
-        for {set c 0} {$c < $ncol} {incr c} {
-            lappend below [dict merge $dummy {lconn c0 rconn c0 gconn c0}]
-            lappend above [dict merge $dummy {lconn c1 rconn c1 gconn c1}]
-        }
-        lappend rows [dict create gate top slots $below w $w l $l]
-        lappend rows [dict create gate bottom slots $unit w $w l $l]
-        lappend rows [dict create gate top slots $casc w $wc l $lc]
-        lappend rows [dict create gate bottom slots $above w $wc l $lc]
-        set stack {0 c0 1 2 c1 3}
-    } else {
-        lappend rows [dict create gate bottom slots $unit w $w l $l]
-        lappend rows [dict create gate top slots $casc w $wc l $lc]
-        set stack {c0 0 1 c1}
-    }
+    lassign [two_rows $unit $casc $dummy $w $l $wc $lc $dummies] rows stack
     return [dict create name $name kind mirror style cascode dev $dev w $w l $l wc $wc lc $lc ratio $ratio \
                 dummies $dummies pattern $pattern bias $bias rail $rail body $rail row $row \
                 offsets [gastrostim::array::centroids $row [llength $ratio]] \
                 rows $rows stack $stack channels [dict create c0 $c0 c1 $c1] \
                 ports [concat [list $rail iin ibias] $outs]]
+}
+
+# N dummy slots of the lower row and N of the upper row
+proc gastrostim::mirror::dummy_columns {dummy n} {
+    set lower {}
+    set upper {}
+    for {set d 0} {$d < $n} {incr d} {
+        lappend lower [dict merge $dummy {lconn c0 rconn c0 gconn c0}]
+        lappend upper [dict merge $dummy {lconn c1 rconn c1 gconn c1}]
+    }
+    return [list $lower $upper]
+}
+
+# the units under their upper row, with a row of dummies below and above when there are
+# dummies; returns {rows stack}
+proc gastrostim::mirror::two_rows {unit upper dummy w l wc lc dummies} {
+    if {$dummies == 0} {
+        return [list [list [dict create gate bottom slots $unit w $w l $l] \
+                           [dict create gate top slots $upper w $wc l $lc]] {c0 0 1 c1}]
+    }
+    lassign [dummy_columns $dummy [llength $unit]] below above
+    return [list [list [dict create gate top slots $below w $w l $l] \
+                       [dict create gate bottom slots $unit w $w l $l] \
+                       [dict create gate top slots $upper w $wc l $lc] \
+                       [dict create gate bottom slots $above w $wc l $lc]] {0 c0 1 2 c1 3}]
 }
 
 # BASIC
@@ -211,12 +211,7 @@ proc gastrostim::mirror::wilson_desc {name dev w l wc lc ratio dummies pattern} 
     set outs {}
     for {set k 1} {$k < [llength $ratio]} {incr k} {lappend outs out$k}
 
-    set unit {}
-    set upper {}
-    for {set d 0} {$d < $dummies} {incr d} {
-        lappend unit [dict merge $dummy {lconn c0 rconn c0 gconn c0}]
-        lappend upper [dict merge $dummy {lconn c1 rconn c1 gconn c1}]
-    }
+    lassign [dummy_columns $dummy $dummies] unit upper
     set col $dummies
     foreach g $row {
         switch -- $g {
@@ -230,31 +225,13 @@ proc gastrostim::mirror::wilson_desc {name dev w l wc lc ratio dummies pattern} 
         lappend upper [dict create name "" role cascode group $g left $mid right $out gate iin lconn $lconn1 rconn c1 gconn c1 drain right]
         incr col
     }
-    for {set d 0} {$d < $dummies} {incr d} {
-        lappend unit [dict merge $dummy {lconn c0 rconn c0 gconn c0}]
-        lappend upper [dict merge $dummy {lconn c1 rconn c1 gconn c1}]
-    }
+    lassign [dummy_columns $dummy $dummies] lower higher
+    lappend unit {*}$lower
+    lappend upper {*}$higher
 
     set c0 [list $rail p q]
     set c1 [concat [list iin p q] $outs [list $rail]]
-    set rows {}
-    if {$dummies > 0} {
-        set below {}
-        set above {}
-        foreach slot $unit {
-            lappend below [dict merge $dummy {lconn c0 rconn c0 gconn c0}]
-            lappend above [dict merge $dummy {lconn c1 rconn c1 gconn c1}]
-        }
-        lappend rows [dict create gate top slots $below w $w l $l]
-        lappend rows [dict create gate bottom slots $unit w $w l $l]
-        lappend rows [dict create gate top slots $upper w $wc l $lc]
-        lappend rows [dict create gate bottom slots $above w $wc l $lc]
-        set stack {0 c0 1 2 c1 3}
-    } else {
-        lappend rows [dict create gate bottom slots $unit w $w l $l]
-        lappend rows [dict create gate top slots $upper w $wc l $lc]
-        set stack {c0 0 1 c1}
-    }
+    lassign [two_rows $unit $upper $dummy $w $l $wc $lc $dummies] rows stack
     return [dict create name $name kind mirror style wilson dev $dev w $w l $l wc $wc lc $lc ratio $ratio \
                 dummies $dummies pattern $pattern rail $rail body $rail row $row \
                 offsets [gastrostim::array::centroids $row [llength $ratio]] \

@@ -4,33 +4,14 @@ set -u
 
 # SETUP
 cd "$(dirname "$0")/../.." || exit 1
-root=$PWD
-fails=0
-
-if ! command -v ngspice >/dev/null 2>&1; then
-    echo "FAIL comparator:setup: ngspice not found on PATH"
-    exit 1
-fi
-mkdir -p build || { echo "FAIL comparator:setup: cannot make build/"; exit 1; }
-work=$(mktemp -d "$root/build/comparator-test.XXXXXX") || { echo "FAIL comparator:setup: no temp folder under build/"; exit 1; }
-trap 'rm -rf "$work"' EXIT
-mkdir -p "$work/init" "$work/home"
-
-# The decks include their control files by the path from the repository root, as in a
-# sign-off run.
-cat > "$work/init/.spiceinit" <<EOF
-set num_threads=1
-set numdgt=10
-setcs sourcepath = ( \$sourcepath '$root' )
-EOF
+. tests/bench/common.sh
+bench_setup comparator 10
 
 dc_fix=$root/tests/cases/comparator_fixture.sp
 delay_fix=$root/tests/cases/comparator_fixture_delay.sp
 no_dk=$root/tests/cases/comparator_fixture_no_dk.sp
-for f in "$dc_fix" "$delay_fix" "$no_dk" benches/comparator_dc.sp benches/comparator_delay.sp \
-         benches/measure/comparator_dc.ctl benches/measure/comparator_delay.ctl; do
-    [ -f "$f" ] || { echo "FAIL comparator:setup: $f is missing"; exit 1; }
-done
+need "$dc_fix" "$delay_fix" "$no_dk" benches/comparator_dc.sp benches/comparator_delay.sp \
+     benches/measure/comparator_dc.ctl benches/measure/comparator_delay.ctl
 
 # HELPERS
 
@@ -56,70 +37,13 @@ fail() {
 }
 
 # run NAME BENCH FIXTURE "PARAMS" [VDD] [SED-EDIT]
-# The bench deck runs below a title and .params of its own, with the fixture in place of the
-# cells, so no models are needed.
 run() {
-    local name=$1 bench=$2 fix=$3 params=$4 vdd=${5:-3.3} edit=${6:-}
-    local dir=$work/$name
-    mkdir -p "$dir"
-    {
-        echo "* test $name: bench $bench on $(basename "$fix")"
-        echo ".param vdd=$vdd"
-        echo ".temp 37"
-        echo ".param $params"
-        echo ".include $fix"
-        tail -n +2 "benches/$bench.sp" | sed -e "${edit:-s/^//}"
-    } > "$dir/deck.sp"
-    if [ -n "$edit" ] && tail -n +2 "benches/$bench.sp" | cmp -s - <(tail -n +6 "$dir/deck.sp"); then
-        fail "$name" "the edit '$edit' changed nothing in the deck"; return 1
-    fi
-    (cd "$dir" && HOME=$work/home SPICE_USERINIT_DIR=$work/init timeout 120 ngspice -b deck.sp > log 2>&1
-     echo $? > rc)
-}
-
-# figure NAME FIGURE, printed exactly once
-figure() {
-    local lines
-    lines=$(grep -E "^$2 = " "$work/$1/log")
-    [ "$(printf '%s\n' "$lines" | grep -c .)" = 1 ] || return 1
-    printf '%s\n' "$lines" | sed -e "s/^$2 = //"
-}
-
-# near GOT WANT TOL [rel]
-near() {
-    awk -v g="$1" -v w="$2" -v t="$3" -v r="${4:-}" 'BEGIN {
-        if (g !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/) exit 1
-        d = g - w; if (d < 0) d = -d
-        lim = (r == "rel") ? t * (w < 0 ? -w : w) : t
-        exit !(d <= lim) }'
-}
-
-above() { awk -v g="$1" -v l="$2" 'BEGIN { exit !(g > l) }'; }
-below() { awk -v g="$1" -v l="$2" 'BEGIN { exit !(g < l) }'; }
-
-# clean NAME: ngspice exited 0 with no Error line
-clean() {
-    local rc
-    rc=$(cat "$work/$1/rc")
-    if [ "$rc" != 0 ] || grep -q '^Error' "$work/$1/log"; then
-        fail "$1" "ngspice exit $rc or an error: $(grep -m1 '^Error' "$work/$1/log")"; return 1
-    fi
+    bench_deck "$1" "benches/$2.sp" "$3" "bench $2" "$4" "${5:-3.3}" "${6:-}" || return 1
+    simulate "$1"
 }
 
 # void NAME: no figure, an Error line and a non-zero exit, so that signoff voids the run
-void() {
-    local name=$1 log=$work/$1/log rc pattern='^(trip_v|clamp_v|trip_over_clamp_v|leak_na|delay_ns) *='
-    rc=$(cat "$work/$name/rc")
-    if grep -qE "$pattern" "$log"; then
-        fail "$name" "a figure was printed: $(grep -m1 -E "$pattern" "$log")"
-    elif ! grep -qE '^[[:space:]]*(Error|ERROR|Fatal|FATAL)\b|^[[:space:]]*error:' "$log"; then
-        fail "$name" "no figure, but no Error line either (signoff would not void the run)"
-    elif [ "$rc" = 0 ]; then
-        fail "$name" "no figure and an Error line, but ngspice exited 0"
-    else
-        pass "$name"
-    fi
-}
+void() { voided "$1" 'trip_v|clamp_v|trip_over_clamp_v|leak_na|delay_ns'; }
 
 DC_OK="fx_sense=1 fx_isign=1 fx_glitch=0 fx_ibump=0 fx_trap=0"
 

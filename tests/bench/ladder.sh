@@ -4,28 +4,12 @@ set -u
 
 # SETUP
 cd "$(dirname "$0")/../.." || exit 1
-root=$PWD
-fails=0
+. tests/bench/common.sh
+bench_setup ladder
 
-if ! command -v ngspice >/dev/null 2>&1; then
-    echo "FAIL ladder:setup: ngspice not found on PATH"
-    exit 1
-fi
 standin=$root/tests/cases/ladder_standin.sp
-for f in "$standin" benches/measure/ladder_dc.ctl benches/measure/ladder_ramp.ctl benches/measure/ladder_iref.ctl \
-         benches/measure/ladder_step.ctl benches/measure/ladder_window.ctl; do
-    [ -f "$f" ] || { echo "FAIL ladder:setup: $f is missing"; exit 1; }
-done
-mkdir -p build || { echo "FAIL ladder:setup: cannot make build/"; exit 1; }
-work=$(mktemp -d "$root/build/ladder-test.XXXXXX") || { echo "FAIL ladder:setup: no temp folder under build/"; exit 1; }
-trap 'rm -rf "$work"' EXIT
-mkdir -p "$work/init" "$work/home"
-
-# The decks include the control files by their paths from the repository root, as the benches do.
-cat > "$work/init/.spiceinit" <<EOF
-set num_threads=1
-setcs sourcepath = ( \$sourcepath '$root' )
-EOF
+need "$standin" benches/measure/ladder_dc.ctl benches/measure/ladder_ramp.ctl benches/measure/ladder_iref.ctl \
+     benches/measure/ladder_step.ctl benches/measure/ladder_window.ctl
 
 pass() { echo "PASS ladder:$1"; }
 fail() { echo "FAIL ladder:$1: $2"; fails=$((fails + 1)); }
@@ -85,33 +69,7 @@ run() {
         done
         echo ".end"
     } > "$dir/deck.sp"
-    (cd "$dir" && HOME=$work/home SPICE_USERINIT_DIR=$work/init timeout 300 ngspice -b deck.sp > log 2>&1
-     echo $? > rc)
-}
-
-# figure NAME FIGURE: printed exactly once
-figure() {
-    local lines
-    lines=$(grep -E "^$2 = " "$work/$1/log")
-    [ "$(printf '%s\n' "$lines" | grep -c .)" = 1 ] || return 1
-    printf '%s\n' "$lines" | sed -e "s/^$2 = //"
-}
-
-# near GOT WANT TOL
-near() {
-    awk -v g="$1" -v w="$2" -v t="$3" 'BEGIN {
-        if (g !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/) exit 1
-        d = g - w; if (d < 0) d = -d
-        exit !(d <= t) }'
-}
-
-# ran NAME: ngspice exited 0 with no Error line
-ran() {
-    local rc
-    rc=$(cat "$work/$1/rc")
-    if [ "$rc" != 0 ] || grep -q '^Error' "$work/$1/log"; then
-        fail "$1" "ngspice exit $rc or an error: $(grep -m1 '^Error' "$work/$1/log")"; return 1
-    fi
+    simulate "$name" 300
 }
 
 # check NAME FIGURE WANT TOL: ran, and the figure is near its value
@@ -122,19 +80,7 @@ check() {
 }
 
 # void NAME PATTERN: an Error line, exit status 1 and none of the figures matching PATTERN
-void() {
-    local name=$1 log=$work/$1/log rc
-    rc=$(cat "$work/$name/rc")
-    if grep -qE "^($2) = " "$log"; then
-        fail "$name" "a figure was printed: $(grep -m1 -E "^($2) = " "$log")"
-    elif ! grep -qE '^Error' "$log"; then
-        fail "$name" "no figure, but no Error line either"
-    elif [ "$rc" = 0 ]; then
-        fail "$name" "no figure and an Error line, but ngspice exited 0"
-    else
-        pass "$name"
-    fi
-}
+void() { voided "$1" "$2" '^Error'; }
 
 # HAND FIGURES
 
@@ -170,7 +116,7 @@ WIN='level[1-8]_(window_lo_v|window_hi_v|trip_v|copy_err_pct|sink_err_pct|margin
 # 0.5 + 0.45 V, and the supply (40 + Iin) uA, largest at 8.5 uA.
 name=dc_hand
 run $name dc ".param sv_t1=0.9513 sv_t2=2.0331 sv_t5=4.9787 sv_t8=7.9702" &&
-if ran $name; then
+if clean $name; then
     ok=1
     for kt in 1:0.9513 2:2.0331 3:3 4:4 5:4.9787 6:6 7:7 8:7.9702; do
         check $name "level${kt%:*}_tdc_ua" "${kt#*:}" 0.001 || ok=0
@@ -184,7 +130,7 @@ fi
 # the largest supply current at 0.5 uA when it falls with Iin
 name=dc_idd_worst_first
 run $name dc ".param sv_idd0=50 sv_idds=-1" &&
-ran $name && check $name idd_mid_max_ua 49.5 1e-4 && check $name idd_8_ua 41.5 1e-4 && pass $name
+clean $name && check $name idd_mid_max_ua 49.5 1e-4 && check $name idd_8_ua 41.5 1e-4 && pass $name
 
 # a level that never crosses, one that starts high, a missing node, no DC solution, no vctl
 run dc_never_crosses dc ".param sv_t8=12" && void dc_never_crosses "$DC"
@@ -199,7 +145,7 @@ run dc_missing_vctl dc "" 's/^vctl ctl 0 /vin ctl 0 /' && void dc_missing_vctl "
 name=ramp_hand
 p=""; for k in 1 2 3 4 5 6 7 8; do p="$p sv_tau$k=0.$k""u"; done
 run $name "dc ramp" ".param$p" &&
-if ran $name; then
+if clean $name; then
     ok=1
     for k in 1 2 3 4 5 6 7 8; do
         read -r want t <<<"$(lag $k 0.${k}e-6)"
@@ -223,7 +169,7 @@ for c in past:0.305 under:0.295; do
     name=ramp_budget_just_${c%:*}
     tau=$(echo "${c#*:} / 0.9" | bc -l | cut -c1-10)
     run $name "dc ramp" ".param sv_tau3=${tau}u" &&
-    if ran $name; then
+    if clean $name; then
         got=$(figure $name level3_lag_lsb)
         want=$( [ "${c%:*}" = past ] && echo 1 || echo 0 )
         if check $name level3_lag_lsb "$(lag 3 ${tau}e-6 | cut -d' ' -f1)" 0.002 && check $name lag_over_budget $want 0; then
@@ -235,10 +181,10 @@ done
 
 # the worst level with unequal lags in both orders
 run ramp_worst_low_first "dc ramp" ".param sv_tau2=0.25u sv_tau7=0.2u" &&
-ran ramp_worst_low_first && check ramp_worst_low_first lag_max_level 2 0 &&
+clean ramp_worst_low_first && check ramp_worst_low_first lag_max_level 2 0 &&
 check ramp_worst_low_first lag_max_lsb "$(lag 2 0.25e-6 | cut -d' ' -f1)" 0.002 && pass ramp_worst_low_first
 run ramp_worst_high_first "dc ramp" ".param sv_tau2=0.2u sv_tau7=0.25u" &&
-ran ramp_worst_high_first && check ramp_worst_high_first lag_max_level 7 0 &&
+clean ramp_worst_high_first && check ramp_worst_high_first lag_max_level 7 0 &&
 check ramp_worst_high_first lag_max_lsb "$(lag 7 0.25e-6 | cut -d' ' -f1)" 0.002 && pass ramp_worst_high_first
 
 # level 8 crosses in DC but not on the ramp to 11 uA; broken decks
@@ -256,19 +202,19 @@ run ramp_without_dc "ramp" "" && void ramp_without_dc "$RAMP"
 for c in past:0.58784 under:0.59452; do
     name=iref_overshoot_just_${c%:*}
     run $name iref ".param sv_wn=6e6 sv_zeta=${c#*:}" &&
-    ran $name && check $name iref_overshoot_pct "$(second 6e6 ${c#*:} | cut -d' ' -f2)" 0.03 && pass $name
+    clean $name && check $name iref_overshoot_pct "$(second 6e6 ${c#*:} | cut -d' ' -f2)" 0.03 && pass $name
 done
 for c in past:3.05e6 under:3.2e6; do
     name=iref_settle_just_${c%:*}
     run $name iref ".param sv_wn=${c#*:} sv_zeta=0.6" &&
-    ran $name && check $name iref_settle_us "$(second ${c#*:} 0.6 | cut -d' ' -f1)" 0.005 &&
+    clean $name && check $name iref_settle_us "$(second ${c#*:} 0.6 | cut -d' ' -f1)" 0.005 &&
     check $name iref_overshoot_pct 9.478 0.03 && pass $name
 done
 name=iref_step_down
 run $name iref ".param sv_wn=3.05e6 sv_zeta=0.6" 's/^\.csparam iref_step_ua = 0.02$/.csparam iref_step_ua = -0.02/' &&
-ran $name && check $name iref_settle_us "$(second 3.05e6 0.6 | cut -d' ' -f1)" 0.005 &&
+clean $name && check $name iref_settle_us "$(second 3.05e6 0.6 | cut -d' ' -f1)" 0.005 &&
 check $name iref_overshoot_pct 9.478 0.03 && pass $name
-run iref_overdamped iref ".param sv_zeta=1.5" && ran iref_overdamped &&
+run iref_overdamped iref ".param sv_zeta=1.5" && clean iref_overdamped &&
 check iref_overdamped iref_overshoot_pct 0 0 && pass iref_overdamped
 run iref_not_settled iref ".param sv_wn=2e5" && void iref_not_settled "$IREF"
 run iref_missing_unit iref "" '/^vms1 /d' && void iref_missing_unit "$IREF"
@@ -281,7 +227,7 @@ run iref_no_convergence iref ".param sv_trap=1" && void iref_no_convergence "$IR
 step_want() { awk -v tau="$1" -v d="$2" -v e="$3" 'BEGIN { printf "%.4f", -tau * log(0.5 + e * d) * 1e9 + 0.5 }'; }
 name=step_worst_rise_low
 run $name step ".param sv_t2=2.2 sv_tau2=0.2u sv_t7=6.8 sv_tau7=0.15u" &&
-if ran $name; then
+if clean $name; then
     ok=1
     check $name level2_rise_ns "$(step_want 0.2e-6 0.2 -1)" 0.3 || ok=0
     check $name level2_fall_ns "$(step_want 0.2e-6 0.2 1)" 0.3 || ok=0
@@ -294,7 +240,7 @@ if ran $name; then
 fi
 name=step_worst_fall_high
 run $name step ".param sv_t2=2.2 sv_tau2=0.15u sv_t7=6.8 sv_tau7=0.2u" &&
-ran $name && check $name settle_ns "$(step_want 0.2e-6 -0.2 1)" 0.3 && check $name settle_level 7 0 &&
+clean $name && check $name settle_ns "$(step_want 0.2e-6 -0.2 1)" 0.3 && check $name settle_level 7 0 &&
 check $name settle_rising 0 0 && pass $name
 run step_never_follows step ".param sv_tau5=10u" && void step_never_follows "$STEP"
 run step_missing_node step "" '/^bd3 /d' && void step_missing_node "$STEP"
@@ -305,7 +251,7 @@ run step_missing_node step "" '/^bd3 /d' && void step_missing_node "$STEP"
 win_params=".param sv_win=1 sv_ecopy=0.001 sv_esink=-0.002 sv_trip2=1.3 sv_vlo2=0.9 sv_vhi7=1.8 sv_trip7=1.5"
 name=window_least_level7_top
 run $name window "$win_params sv_vlo7=0.5" &&
-if ran $name; then
+if clean $name; then
     ok=1
     check $name level2_window_lo_v 0.895 0.0005 || ok=0
     check $name level2_window_hi_v 2.505 0.0005 || ok=0
@@ -322,7 +268,7 @@ if ran $name; then
 fi
 name=window_least_level2_bottom
 run $name window "$win_params sv_vlo2=1.1" &&
-ran $name && check $name window_margin_min_v 0.205 0.002 && check $name window_margin_min_level 2 0 && pass $name
+clean $name && check $name window_margin_min_v 0.205 0.002 && check $name window_margin_min_level 2 0 && pass $name
 run window_no_edge window ".param sv_win=1 sv_vhi4=5" && void window_no_edge "$WIN"
 run window_missing_copy window ".param sv_win=1" '/^vmc3 /d' && void window_missing_copy "$WIN"
 run window_missing_vforce window ".param sv_win=1" 's/^vforce force 0 /vfix force 0 /' && void window_missing_vforce "$WIN"

@@ -4,77 +4,24 @@ set -u
 
 # SETUP
 cd "$(dirname "$0")/../.." || exit 1
-root=$PWD
-fails=0
-
-if ! command -v ngspice >/dev/null 2>&1; then
-    echo "FAIL setup: ngspice not found on PATH"
-    exit 1
-fi
-mkdir -p build || { echo "FAIL setup: cannot make build/"; exit 1; }
-work=$(mktemp -d "$root/build/bench-test.XXXXXX") || { echo "FAIL setup: no temp folder under build/"; exit 1; }
-trap 'rm -rf "$work"' EXIT
-mkdir -p "$work/init" "$work/home"
-
-# The decks include mirror.ctl by its path from the repository root, as in a sign-off run.
-cat > "$work/init/.spiceinit" <<EOF
-set num_threads=1
-set numdgt=10
-setcs sourcepath = ( \$sourcepath '$root' )
-EOF
+. tests/bench/common.sh
+bench_setup bench 10
 
 fixture=$root/tests/cases/mirror_fixture.sp
 no_out3=$root/tests/cases/mirror_fixture_no_out3.sp
-for f in "$fixture" "$no_out3" benches/mirror_n_cascode.sp benches/mirror_p_cascode.sp benches/measure/mirror.ctl; do
-    [ -f "$f" ] || { echo "FAIL setup: $f is missing"; exit 1; }
-done
+need "$fixture" "$no_out3" benches/mirror_n_cascode.sp benches/mirror_p_cascode.sp benches/measure/mirror.ctl
 
 # HELPERS
 
 # run NAME CELL FIXTURE "E1 E2 E3 ROUT TRAP [VDD]" [SED-EDIT]
-# The bench deck runs below a title and .params of its own, with the fixture in place of the
-# cell, so no models are needed.
 run() {
     local name=$1 cell=$2 fix=$3 edit=${5:-}
     local e1 e2 e3 rout trap vdd
     read -r e1 e2 e3 rout trap vdd <<<"$4"
-    local dir=$work/$name
-    mkdir -p "$dir"
-    {
-        echo "* test $name: bench mirror_${cell}_cascode on $(basename "$fix")"
-        echo ".param vdd=${vdd:-3.3}"
-        echo ".temp 37"
-        echo ".param fx_e1=$e1 fx_e2=$e2 fx_e3=$e3 fx_rout=$rout fx_trap=$trap"
-        echo ".include $fix"
-        tail -n +2 "benches/mirror_${cell}_cascode.sp" | sed -e "${edit:-s/^//}"
-    } > "$dir/deck.sp"
-    if [ -n "$edit" ] && tail -n +2 "benches/mirror_${cell}_cascode.sp" | cmp -s - <(tail -n +6 "$dir/deck.sp"); then
-        fail "$name" "the edit '$edit' changed nothing in the deck"; return 1
-    fi
-    (cd "$dir" && HOME=$work/home SPICE_USERINIT_DIR=$work/init timeout 120 ngspice -b deck.sp > log 2>&1
-     echo $? > rc)
+    bench_deck "$name" "benches/mirror_${cell}_cascode.sp" "$fix" "bench mirror_${cell}_cascode" \
+        "fx_e1=$e1 fx_e2=$e2 fx_e3=$e3 fx_rout=$rout fx_trap=$trap" "${vdd:-3.3}" "$edit" || return 1
+    simulate "$name"
 }
-
-# figure NAME FIGURE, printed exactly once
-figure() {
-    local lines
-    lines=$(grep -E "^$2 = " "$work/$1/log")
-    [ "$(printf '%s\n' "$lines" | grep -c .)" = 1 ] || return 1
-    printf '%s\n' "$lines" | sed -e "s/^$2 = //"
-}
-
-# near GOT WANT TOL [rel]
-near() {
-    awk -v g="$1" -v w="$2" -v t="$3" -v r="${4:-}" 'BEGIN {
-        if (g !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/) exit 1
-        d = g - w; if (d < 0) d = -d
-        lim = (r == "rel") ? t * (w < 0 ? -w : w) : t
-        exit !(d <= lim) }'
-}
-
-# above GOT LIMIT, below GOT LIMIT
-above() { awk -v g="$1" -v l="$2" 'BEGIN { exit !(g > l) }'; }
-below() { awk -v g="$1" -v l="$2" 'BEGIN { exit !(g < l) }'; }
 
 pass() { echo "PASS $1"; }
 fail() { echo "FAIL $1: $2"; fails=$((fails + 1)); }
@@ -83,11 +30,8 @@ fail() { echo "FAIL $1: $2"; fails=$((fails + 1)); }
 expect() {
     local name=$1 cell=$2 planted=$3 want_ratio=$4 want_unit=$5 want_rout=$6
     run "$name" "$cell" "$fixture" "$planted 0 ${7:-}"
-    local log=$work/$name/log rc ratio unit rout
-    rc=$(cat "$work/$name/rc")
-    if [ "$rc" != 0 ] || grep -q '^Error' "$log"; then
-        fail "$name" "ngspice exit $rc or an error: $(grep -m1 '^Error' "$log")"; return 1
-    fi
+    local ratio unit rout
+    clean "$name" || return 1
     ratio=$(figure "$name" ratio_err_pct) || { fail "$name" "ratio_err_pct not printed once"; return 1; }
     unit=$(figure "$name" unit_err_pct) || { fail "$name" "unit_err_pct not printed once"; return 1; }
     rout=$(figure "$name" rout_mohm) || { fail "$name" "rout_mohm not printed once"; return 1; }
@@ -99,19 +43,7 @@ expect() {
 }
 
 # void NAME
-void() {
-    local name=$1 log=$work/$1/log rc
-    rc=$(cat "$work/$name/rc")
-    if grep -qE '^(ratio_err_pct|unit_err_pct|rout_mohm) *=' "$log"; then
-        fail "$name" "a figure was printed: $(grep -m1 -E '^(ratio_err_pct|unit_err_pct|rout_mohm) *=' "$log")"
-    elif ! grep -qE '^[[:space:]]*(Error|ERROR|Fatal|FATAL)\b|^[[:space:]]*error:' "$log"; then
-        fail "$name" "no figure, but no Error line either (signoff would not void the run)"
-    elif [ "$rc" = 0 ]; then
-        fail "$name" "no figure and an Error line, but ngspice exited 0"
-    else
-        pass "$name"
-    fi
-}
+void() { voided "$1" 'ratio_err_pct|unit_err_pct|rout_mohm'; }
 
 # CASES
 R=2e9   # ohm

@@ -4,31 +4,14 @@ set -u
 
 # SETUP
 cd "$(dirname "$0")/../.." || exit 1
-root=$PWD
-fails=0
-
-if ! command -v ngspice >/dev/null 2>&1; then
-    echo "FAIL step setup: ngspice not found on PATH"
-    exit 1
-fi
-mkdir -p build || { echo "FAIL step setup: cannot make build/"; exit 1; }
-work=$(mktemp -d "$root/build/step-test.XXXXXX") || { echo "FAIL step setup: no temp folder under build/"; exit 1; }
+. tests/bench/common.sh
+bench_setup step 10
 # STEP_KEEP=1 keeps the run folders
-[ -n "${STEP_KEEP:-}" ] || trap 'rm -rf "$work"' EXIT
-mkdir -p "$work/init" "$work/home"
-
-# The decks include step.ctl by its path from the repository root, as in a sign-off run.
-cat > "$work/init/.spiceinit" <<EOF
-set num_threads=1
-set numdgt=10
-setcs sourcepath = ( \$sourcepath '$root' )
-EOF
+[ -z "${STEP_KEEP:-}" ] || trap - EXIT
 
 second=$root/tests/cases/step_second_order.sp
 shape=$root/tests/cases/step_shape.sp
-for f in "$second" "$shape" benches/mirror_n_wilson_step.sp benches/mirror_p_wilson_step.sp benches/measure/step.ctl; do
-    [ -f "$f" ] || { echo "FAIL step setup: $f is missing"; exit 1; }
-done
+need "$second" "$shape" benches/mirror_n_wilson_step.sp benches/mirror_p_wilson_step.sp benches/measure/step.ctl
 
 # fixture parameters and their defaults
 defaults="fx_zeta=0.5 fx_fn=1meg fx_gain=1 fx_trap=0 fx_trap_t=1 fx_tau=20n fx_a1=0 fx_t1=0.5u
@@ -48,49 +31,15 @@ merge() {
 }
 
 # run NAME CELL FIXTURE "PARAM=VALUE ..." [SED-EDIT]
-# The bench deck runs below a title and .params of its own, with the fixture in place of the
-# cell, so no models are needed.
 run() {
-    local name=$1 cell=$2 fix=$3 params=$4 edit=${5:-}
-    local dir=$work/${cell}_$name deck=benches/mirror_${cell}_wilson_step.sp
-    mkdir -p "$dir"
-    {
-        echo "* test $name: bench mirror_${cell}_wilson_step on $(basename "$fix")"
-        echo ".param vdd=3.3"
-        echo ".temp 37"
-        echo ".param $(merge "$params")"
-        echo ".include $fix"
-        tail -n +2 "$deck" | sed -e "${edit:-s/^//}"
-    } > "$dir/deck.sp"
-    if [ -n "$edit" ] && tail -n +2 "$deck" | sed -e "$edit" | cmp -s - <(tail -n +2 "$deck"); then
-        fail "${cell}_$name" "the edit '$edit' changed nothing in the deck"; return 1
-    fi
-    (cd "$dir" && HOME=$work/home SPICE_USERINIT_DIR=$work/init timeout 120 ngspice -b deck.sp > log 2>&1
-     echo $? > rc)
-}
-
-# figure NAME FIGURE, printed exactly once
-figure() {
-    local lines
-    lines=$(grep -E "^$2 = " "$work/$1/log")
-    [ "$(printf '%s\n' "$lines" | grep -c .)" = 1 ] || return 1
-    printf '%s\n' "$lines" | sed -e "s/^$2 = //"
-}
-
-# near GOT WANT TOL
-near() {
-    awk -v g="$1" -v w="$2" -v t="$3" 'BEGIN {
-        if (g !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/) exit 1
-        d = g - w; if (d < 0) d = -d
-        exit !(d <= t) }'
+    local id=${2}_$1
+    bench_deck "$id" "benches/mirror_${2}_wilson_step.sp" "$3" "bench mirror_${2}_wilson_step" \
+        "$(merge "$4")" 3.3 "${5:-}" || return 1
+    simulate "$id"
 }
 
 # calc EXPRESSION, in awk
 calc() { awk "BEGIN { printf \"%.9g\", $1 }"; }
-
-# above GOT LIMIT, below GOT LIMIT
-above() { awk -v g="$1" -v l="$2" 'BEGIN { exit !(g > l) }'; }
-below() { awk -v g="$1" -v l="$2" 'BEGIN { exit !(g < l) }'; }
 
 # KNOWN MISSES
 # A listed case that fails prints MISS and does not count as a failure. One that passes
@@ -126,11 +75,8 @@ measured() {
     local name=$1 cell=$2 fix=$3 params=$4 want_ovs=$5 want_settle=$6 edit=${7:-}
     local id=${cell}_$name
     run "$name" "$cell" "$fix" "$params" "$edit" || return 1
-    local log=$work/$id/log rc ovs settle count
-    rc=$(cat "$work/$id/rc")
-    if [ "$rc" != 0 ] || grep -q '^Error' "$log"; then
-        fail "$id" "ngspice exit $rc or an error: $(grep -m1 '^Error' "$log")"; return 1
-    fi
+    local log=$work/$id/log ovs settle count
+    clean "$id" || return 1
     count=$(grep -cE '^[A-Za-z_][A-Za-z0-9_]* = ' "$log")
     [ "$count" = 2 ] || { fail "$id" "$count figures printed, want exactly 2"; return 1; }
     ovs=$(figure "$id" overshoot_pct) || { fail "$id" "overshoot_pct not printed once"; return 1; }
@@ -151,17 +97,7 @@ void() {
     local name=$1 cell=$2 fix=$3 params=$4 want=$5 edit=${6:-}
     local id=${cell}_$name
     run "$name" "$cell" "$fix" "$params" "$edit" || return 1
-    local log=$work/$id/log rc
-    rc=$(cat "$work/$id/rc")
-    if grep -qE '^(overshoot_pct|settle_us) *=' "$log"; then
-        fail "$id" "a figure was printed: $(grep -m1 -E '^(overshoot_pct|settle_us) *=' "$log")"
-    elif ! grep -qE "^Error.*$want" "$log"; then
-        fail "$id" "no Error line with '$want' (first: $(grep -m1 '^Error' "$log"))"
-    elif [ "$rc" = 0 ]; then
-        fail "$id" "no figure and an Error line, but ngspice exited 0"
-    else
-        pass "$id"
-    fi
+    voided "$id" 'overshoot_pct|settle_us' "^Error.*$want"
 }
 
 # zeta of a second-order step with overshoot M (a fraction)

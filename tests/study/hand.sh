@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 set -u
 cd "$(dirname "$0")/../.." || exit 2
+. tests/bench/common.sh
 : "${PDK_ROOT:=/opt/pdk}"
 export PDK_ROOT
 fails=0
@@ -29,14 +30,6 @@ run() {
     echo $? > "$dir/rc"
 }
 
-# value NAME FIGURE: the number printed once as "FIGURE = number"
-value() {
-    local lines
-    lines=$(grep -E "^$2 = " "$work/$1/log")
-    [ "$(printf '%s\n' "$lines" | grep -c .)" = 1 ] || return 1
-    printf '%s\n' "$lines" | sed -e "s/^$2 = //"
-}
-
 # refused NAME: exit 1, the MISS replicas line, and no figure of the bias cell
 refused() {
     if [ "$(cat "$work/$1/rc")" = 0 ]; then fail "$1" "the deck ran to its end"; return; fi
@@ -53,12 +46,12 @@ if [ "$(cat "$work/drawn/rc")" != 0 ]; then
 else
     ok=1
     for f in a_v vclamp_v rep_stack_ua follower_na stack_gm_us follower_slope_mv cgg_nk_ff; do
-        value drawn $f >/dev/null || { fail drawn "$f is not printed once"; ok=0; }
+        figure drawn $f >/dev/null || { fail drawn "$f is not printed once"; ok=0; }
     done
     if [ $ok = 1 ]; then
-        na=$(value drawn follower_na)
+        na=$(figure drawn follower_na)
         awk -v x="$na" 'BEGIN { exit !(x > 0 && x < 1) }' || { fail drawn "follower_na = $na, not within 0 .. 1 nA"; ok=0; }
-        d=$(awk -v a="$(value drawn a_v)" -v c="$(value drawn vclamp_v)" 'BEGIN { print c - a }')
+        d=$(awk -v a="$(figure drawn a_v)" -v c="$(figure drawn vclamp_v)" 'BEGIN { print c - a }')
         awk -v d="$d" 'BEGIN { exit !(d > 0.5 && d < 1.0) }' || { fail drawn "vclamp - a = $d V, not a follower Vgs"; ok=0; }
     fi
     [ $ok = 1 ] && pass drawn
