@@ -334,7 +334,7 @@ proc gastrostim::array::heights {descvar framevar} {
     set taps [expr {[dict exists $desc taps] ? [dict get $desc taps] : {}}]
     if {[dict size $taps]} {
         set tie [dict get [gastrostim::device::limits gastrostim::array sg13_hv_pmos] well_tie]
-        set tapheight [expr {2 * $tie + $gastrostim::ringcell::diff}]
+        set tapheight [expr {2 * $tie + $gastrostim::ring::diff}]
     }
     set y 0.0
     set prev ""
@@ -574,16 +574,16 @@ proc gastrostim::array::spines {framevar} {
 # each tap an ntap strip across the cell, contacted along its length like a ring side
 proc gastrostim::array::taps {framevar} {
     upvar 1 $framevar frame
-    set diff $gastrostim::ringcell::diff
-    set inset [expr {($diff - $gastrostim::ringcell::cont) / 2.0}]
+    set diff $gastrostim::ring::diff
+    set inset [expr {($diff - $gastrostim::ring::cont) / 2.0}]
     foreach {net ty} $frame(taps) {
         set x1 $frame(xleft)
         set x2 $frame(xright)
         set h [expr {$diff / 2.0}]
         gastrostim::route::rect hvnsd $x1 [expr {$ty - $h}] $x2 [expr {$ty + $h}]
-        set h [expr {$gastrostim::ringcell::m1 / 2.0}]
+        set h [expr {$gastrostim::ring::m1 / 2.0}]
         gastrostim::route::rect metal1 [expr {$x1 + $inset / 2.0}] [expr {$ty - $h}] [expr {$x2 - $inset / 2.0}] [expr {$ty + $h}]
-        set h [expr {$gastrostim::ringcell::cont / 2.0}]
+        set h [expr {$gastrostim::ring::cont / 2.0}]
         gastrostim::route::rect hvnsc [expr {$x1 + $inset}] [expr {$ty - $h}] [expr {$x2 - $inset}] [expr {$ty + $h}]
     }
 }

@@ -1,4 +1,4 @@
-namespace eval gastrostim::ringcell {
+namespace eval gastrostim::ring {
     variable diff 0.36      ;# tap diffusion width
     variable cont 0.16      ;# contact strip width, the kit's contact size
     variable m1 0.26        ;# Metal1 width over the contacts
@@ -18,22 +18,22 @@ proc gastrostim::ring {args} {
     if {[info exists gastrostim::desc($around)]} {
         set inner $gastrostim::desc($around)
     } elseif {[file exists [file join [gastrostim::output] $around.mag]]} {
-        set inner [gastrostim::ringcell::from_disk $around]
+        set inner [gastrostim::ring::from_disk $around]
     } else {
         gastrostim::fail $cmd "no cell '$around' (not drawn in this session, not in [gastrostim::output])"
     }
     if {$name eq $around} {gastrostim::fail $cmd "-name must differ from -around"}
-    set devices [gastrostim::ringcell::devices $cmd $around]
-    gastrostim::ringcell::body $cmd $type $around $devices
+    set devices [gastrostim::ring::devices $cmd $around]
+    gastrostim::ring::body $cmd $type $around $devices
     if {$type eq "ptap"} {
-        gastrostim::ringcell::wells $cmd $around $devices
-        gastrostim::ringcell::clearance $cmd $around $devices $space
+        gastrostim::ring::wells $cmd $around $devices
+        gastrostim::ring::clearance $cmd $around $devices $space
     }
-    gastrostim::ringcell::latchup $cmd $type $around $devices [dict get $inner box] $space
+    gastrostim::ring::latchup $cmd $type $around $devices [dict get $inner box] $space
     set name [gastrostim::newname $cmd ring $name $replace]
 
     set anew [expr {$replace && [gastrostim::taken $name] ne ""}]
-    set desc [gastrostim::ringcell::draw $name $type $around $inner $net $space]
+    set desc [gastrostim::ring::draw $name $type $around $inner $net $space]
     gastrostim::schematic::write $desc
     set gastrostim::desc($name) $desc
     gastrostim::write [list $name]
@@ -42,7 +42,7 @@ proc gastrostim::ring {args} {
 }
 
 # box and ports of a cell in the output folder, from its port labels
-proc gastrostim::ringcell::from_disk {cell} {
+proc gastrostim::ring::from_disk {cell} {
     set path [file join [gastrostim::output] $cell.mag]
     addpath [gastrostim::output]
     load $cell
@@ -68,7 +68,7 @@ proc gastrostim::ringcell::from_disk {cell} {
 # DEVICES INSIDE
 # every kit device under CELL as {dev x1 y1 x2 y2}, its diffusion in CELL's um, read from the
 # saved cells of the output folder
-proc gastrostim::ringcell::devices {cmd cell {transform {1 0 0 0 1 0}}} {
+proc gastrostim::ring::devices {cmd cell {transform {1 0 0 0 1 0}}} {
     set path [file join [gastrostim::output] $cell.mag]
     if {![file readable $path]} {gastrostim::fail $cmd "no saved cell $cell in [gastrostim::output]"}
     set mag [gastrostim::readmag $path]
@@ -97,12 +97,12 @@ proc gastrostim::ringcell::devices {cmd cell {transform {1 0 0 0 1 0}}} {
 }
 
 # Magic's "transform a b c d e f": x' = a x + b y + c, y' = d x + e y + f
-proc gastrostim::ringcell::apply_to {t x y} {
+proc gastrostim::ring::apply_to {t x y} {
     lassign $t a b c d e f
     return [list [expr {$a * $x + $b * $y + $c}] [expr {$d * $x + $e * $y + $f}]]
 }
 
-proc gastrostim::ringcell::compose {outer inner} {
+proc gastrostim::ring::compose {outer inner} {
     lassign $outer a b c d e f
     lassign $inner p q r s t u
     return [list [expr {$a*$p + $b*$s}] [expr {$a*$q + $b*$t}] [expr {$a*$r + $b*$u + $c}] \
@@ -111,7 +111,7 @@ proc gastrostim::ringcell::compose {outer inner} {
 
 # A ptap ring ties the substrate under nmos units, an ntap ring the n-well of pmos units. A
 # cell that holds both takes a ptap ring, and ties its own wells (checked by wells).
-proc gastrostim::ringcell::body {cmd type around devices} {
+proc gastrostim::ring::body {cmd type around devices} {
     set kinds [lsort -unique [lmap d $devices {lindex $d 0}]]
     if {![llength $kinds]} {gastrostim::fail $cmd "$around holds no kit device to tie"}
     if {$type eq "ntap" && "sg13_hv_nmos" in $kinds} {
@@ -125,7 +125,7 @@ proc gastrostim::ringcell::body {cmd type around devices} {
 # The ring is the only tie of its body, so every device on that body must lie within the
 # kit's latch-up distance of it: any part of a pmos diffusion within LU.a of the ntap ring,
 # some part of an nmos diffusion within LU.b of the ptap ring.
-proc gastrostim::ringcell::latchup {cmd type around devices box space} {
+proc gastrostim::ring::latchup {cmd type around devices box space} {
     variable diff
     set dev [expr {$type eq "ntap" ? "sg13_hv_pmos" : "sg13_hv_nmos"}]
     set lim [gastrostim::device::limits $cmd $dev]
@@ -154,7 +154,7 @@ proc gastrostim::ringcell::latchup {cmd type around devices box space} {
 # holds its diffusion and an ntap contact, and every part of the diffusion lies within LU.a of
 # such a contact. The distance taken is that of the diffusion's farthest corner to the
 # contact, which is never less than the kit's, which measures from the tie's diffusion.
-proc gastrostim::ringcell::wells {cmd around devices} {
+proc gastrostim::ring::wells {cmd around devices} {
     set pmos [lsearch -all -inline -index 0 -exact $devices sg13_hv_pmos]
     if {![llength $pmos]} return
     set limit [dict get [gastrostim::device::limits $cmd sg13_hv_pmos] latchup_pmos]
@@ -191,7 +191,7 @@ proc gastrostim::ringcell::wells {cmd around devices} {
 
 # The n-well of a mixed cell reaches the edge of its box, so a ptap ring must keep the kit's
 # space from an n-well to a substrate tie.
-proc gastrostim::ringcell::clearance {cmd around devices space} {
+proc gastrostim::ring::clearance {cmd around devices space} {
     if {[lsearch -index 0 -exact $devices sg13_hv_pmos] < 0} return
     set least [dict get [gastrostim::device::limits $cmd sg13_hv_pmos] well_ptap]
     if {$space < $least - 1e-9} {
@@ -199,14 +199,14 @@ proc gastrostim::ringcell::clearance {cmd around devices space} {
     }
 }
 
-proc gastrostim::ringcell::inside {r outer} {
+proc gastrostim::ring::inside {r outer} {
     lassign $r x1 y1 x2 y2
     lassign $outer a b c d
     return [expr {$x1 >= $a - 1e-9 && $y1 >= $b - 1e-9 && $x2 <= $c + 1e-9 && $y2 <= $d + 1e-9}]
 }
 
 # distance from a point to a rect
-proc gastrostim::ringcell::reach {x y r} {
+proc gastrostim::ring::reach {x y r} {
     lassign $r x1 y1 x2 y2
     set dx [expr {max(0.0, $x1 - $x, $x - $x2)}]
     set dy [expr {max(0.0, $y1 - $y, $y - $y2)}]
@@ -214,7 +214,7 @@ proc gastrostim::ringcell::reach {x y r} {
 }
 
 # every rect of LAYERS in CELL and the cells under it, as {layer x1 y1 x2 y2} in CELL's um
-proc gastrostim::ringcell::shapes {cmd cell layers {transform {1 0 0 0 1 0}}} {
+proc gastrostim::ring::shapes {cmd cell layers {transform {1 0 0 0 1 0}}} {
     set path [file join [gastrostim::output] $cell.mag]
     if {![file readable $path]} {gastrostim::fail $cmd "no saved cell $cell in [gastrostim::output]"}
     set mag [gastrostim::readmag $path]
@@ -233,18 +233,18 @@ proc gastrostim::ringcell::shapes {cmd cell layers {transform {1 0 0 0 1 0}}} {
 }
 
 # farthest and nearest distance to the sides lo, hi over the span a..b
-proc gastrostim::ringcell::deepest {a b lo hi} {
+proc gastrostim::ring::deepest {a b lo hi} {
     set mid [expr {($lo + $hi) / 2.0}]
     set x [expr {min(max($mid, $a), $b)}]
     return [expr {min($x - $lo, $hi - $x)}]
 }
 
-proc gastrostim::ringcell::nearest {a b lo hi} {
+proc gastrostim::ring::nearest {a b lo hi} {
     return [expr {min(min($a - $lo, $hi - $a), min($b - $lo, $hi - $b))}]
 }
 
 # DRAWING
-proc gastrostim::ringcell::draw {name type around inner net space} {
+proc gastrostim::ring::draw {name type around inner net space} {
     variable diff
     variable cont
     variable m1
