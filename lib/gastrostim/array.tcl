@@ -1,12 +1,12 @@
 namespace eval gastrostim::array {
     variable gap_x 0.80      ;# diffusion to diffusion between columns
     variable gap_y 1.00      ;# bbox to bbox between rows that share no channel
-    variable margin 0.60     ;# channel edge to its outer tracks
+    variable margin 0.60     ;# channel edge to its first track slot
 }
 
 # PATTERNS
 
-# group index of each position of one row
+# group of each position
 proc gastrostim::array::pattern {groups kind} {
     set n 0
     foreach g $groups {incr n $g}
@@ -36,7 +36,7 @@ proc gastrostim::array::pattern {groups kind} {
         centroid {
             set row [centroid_row $groups $n]
         }
-        default {error "unknown pattern $kind"}
+        default {error "gastrostim::array::pattern: no pattern '$kind'"}
     }
     for {set k 0} {$k < [llength $groups]} {incr k} {
         if {[llength [lsearch -all $row $k]] != [lindex $groups $k]} {
@@ -46,10 +46,9 @@ proc gastrostim::array::pattern {groups kind} {
     return $row
 }
 
-# Odd groups take the positions nearest the centre, one each; then mirror pairs (i, n-1-i) go
-# from the centre outwards to the group that needs the most. The odd groups always fill whole
-# pairs (two at each distance from the centre, after the centre itself in an odd row), so the
-# pairs that are left match the groups' needs exactly.
+# Odd groups take the positions nearest the centre, one each, then mirror pairs go from the
+# centre outwards to the group that needs the most. The singles fill whole pairs, so the pairs
+# left over match the groups' needs exactly.
 proc gastrostim::array::centroid_row {groups n} {
     set row [lrepeat $n -1]
     set centre [expr {($n - 1) / 2.0}]
@@ -95,25 +94,25 @@ proc gastrostim::array::centroid_row {groups n} {
     return $row
 }
 
-# each group's centroid offset from the row's centre, in pitches
+# group offsets in pitches
 proc gastrostim::array::centroids {row ngroups} {
     set n [llength $row]
     set centre [expr {($n - 1) / 2.0}]
     set out {}
     for {set k 0} {$k < $ngroups} {incr k} {
         set sum 0.0
-        set cnt 0
+        set count 0
         set i 0
         foreach g $row {
-            if {$g == $k} {set sum [expr {$sum + $i}]; incr cnt}
+            if {$g == $k} {set sum [expr {$sum + $i}]; incr count}
             incr i
         }
-        lappend out [expr {$cnt ? ($sum / $cnt - $centre) : 0.0}]
+        lappend out [expr {$count ? ($sum / $count - $centre) : 0.0}]
     }
     return $out
 }
 
-# common-centroid: every group within half a pitch of the centre, even groups on it
+# within half a pitch, even groups on centre
 proc gastrostim::array::common {groups offsets} {
     foreach g $groups o $offsets {
         if {abs($o) > 0.5 + 1e-9} {return 0}
@@ -123,13 +122,18 @@ proc gastrostim::array::common {groups offsets} {
 }
 
 proc gastrostim::array::offsets {cell} {
+    set cmd gastrostim::array::offsets
     if {![info exists gastrostim::desc($cell)]} {
-        gastrostim::fail gastrostim::array::offsets "no cell '$cell' was drawn in this session"
+        gastrostim::fail $cmd "no cell '$cell' is drawn in this session"
     }
-    return [dict get $gastrostim::desc($cell) offsets]
+    set desc $gastrostim::desc($cell)
+    if {![dict exists $desc offsets]} {
+        gastrostim::fail $cmd "$cell is a [dict get $desc kind] cell, which places no pattern of groups"
+    }
+    return [dict get $desc offsets]
 }
 
-# one line with the groups' offsets, on every call that places a pattern
+# pattern line
 proc gastrostim::array::report {cmd desc groups} {
     set offsets [dict get $desc offsets]
     set text [join [lmap o $offsets {format %.2f $o}] { }]
@@ -177,45 +181,56 @@ proc gastrostim::array {args} {
 
 proc gastrostim::array::place {cmd o} {
     dict with o {}
-    set rail [expr {$dev eq "sg13_hv_nmos" ? "vss" : "vdd"}]
+    set rail [rail $dev]
     set row [pattern $groups $pattern]
-    set slots {}
-    for {set d 0} {$d < $dummies} {incr d} {
-        lappend slots [dict create name "" role dummy group -1 left $rail right $rail gate $rail lconn c0 rconn c0 gconn c0]
-    }
+
+    # slots
+    set ends [lrepeat $dummies [dummy $rail c0]]
+    set slots $ends
     foreach g $row {
         lappend slots [dict create name "" role unit group $g left d$g right $rail gate g$g lconn c0 rconn c0 gconn c0]
     }
-    for {set d 0} {$d < $dummies} {incr d} {
-        lappend slots [dict create name "" role dummy group -1 left $rail right $rail gate $rail lconn c0 rconn c0 gconn c0]
-    }
+    lappend slots {*}$ends
+
+    # tracks
     set tracks [list $rail]
-    set ports [list $rail]
-    for {set k 0} {$k < [llength $groups]} {incr k} {lappend tracks g$k; lappend ports g$k}
-    for {set k 0} {$k < [llength $groups]} {incr k} {lappend tracks d$k; lappend ports d$k}
-    set desc [dict create name $name kind array dev $dev w $w l $l rail $rail body $rail \
+    for {set k 0} {$k < [llength $groups]} {incr k} {lappend tracks g$k}
+    for {set k 0} {$k < [llength $groups]} {incr k} {lappend tracks d$k}
+    set desc [dict create name $name kind array dev $dev w $w l $l body $rail \
                   groups $groups pattern $pattern row $row dummies $dummies \
                   offsets [centroids $row [llength $groups]] \
                   rows [list [dict create gate bottom slots $slots]] \
-                  stack {c0 0} channels [dict create c0 $tracks] ports $ports]
+                  stack {c0 0} channels [dict create c0 $tracks] ports $tracks]
     report $cmd $desc $groups
-    return [finish $desc $replace]
+    return [finish $cmd $desc $replace]
 }
 
-# name, draw and write a description; nothing is written until the drawing is done
-proc gastrostim::array::finish {desc {replace 0}} {
+# body net
+proc gastrostim::array::rail {dev} {
+    return [expr {$dev eq "sg13_hv_nmos" ? "vss" : "vdd"}]
+}
+
+# dummy slot
+proc gastrostim::array::dummy {rail channel} {
+    return [dict create name "" role dummy group -1 left $rail right $rail gate $rail \
+                lconn $channel rconn $channel gconn $channel]
+}
+
+# name, draw, check, write
+proc gastrostim::array::finish {cmd desc {replace 0}} {
     set desc [name_devices $desc]
     set name [dict get $desc name]
     set anew [expr {$replace && [gastrostim::taken $name] ne ""}]
     draw desc
+    tieable $cmd $desc
     gastrostim::schematic::write $desc
     set ::gastrostim::desc($name) $desc
     gastrostim::write [concat [dict get $desc kitcells] [list $name]]
-    if {$anew} {gastrostim::replaced gastrostim::[dict get $desc kind] $name}
+    if {$anew} {gastrostim::replaced $cmd $name}
     return $name
 }
 
-# M1, M2 ... bottom row first, left to right
+# device names, bottom row first
 proc gastrostim::array::name_devices {desc} {
     set i 1
     set rows {}
@@ -243,15 +258,13 @@ proc gastrostim::array::name_devices {desc} {
 #             across the cell inside the n-well of the p rows around it
 #   columns   "row" gives each row its own pitch; otherwise every row takes the widest
 #   ports     port names in order; each is a net with a track
-# Columns sit at the widest diffusion plus gap_x; tracks at the route pitch; spines of nets
-# with tracks in several channels, or with a tap, run to the right of the last column.
+# Spines of nets with tracks in several channels, or with a tap, run right of the last column.
 # In a description of mixed rows each run of p rows and taps, with the channels between
 # them, lies in one n-well band, which must hold a tap.
 
 proc gastrostim::array::draw {varname} {
     upvar 1 $varname desc
-    units_of desc frame
-    heights desc frame
+    plan desc frame
     gastrostim::newcell [dict get $desc name]
     devices desc frame
     stubs desc frame
@@ -261,7 +274,19 @@ proc gastrostim::array::draw {varname} {
     well desc frame
     ports desc frame
     select clear
-    dict set desc pitch $frame(px)
+    dict set desc box [outline $desc frame]
+}
+
+# device cells, pitches and heights
+proc gastrostim::array::plan {descvar framevar} {
+    upvar 1 $descvar desc $framevar frame
+    units_of desc frame
+    heights desc frame
+}
+
+# cell box, with the n-well of a pmos array or the bands of a mixed one
+proc gastrostim::array::outline {desc framevar} {
+    upvar 1 $framevar frame
     if {[mixed $desc]} {
         set x1 $frame(xleft); set y1 0.0; set x2 $frame(xright); set y2 $frame(ytop)
         foreach band $frame(bands) {
@@ -269,15 +294,70 @@ proc gastrostim::array::draw {varname} {
             set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
             set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
         }
-        dict set desc box [lmap v [list $x1 $y1 $x2 $y2] {gastrostim::snap $v}]
-        return
+        return [lmap v [list $x1 $y1 $x2 $y2] {gastrostim::snap $v}]
     }
     set grow [expr {[dict get $desc dev] eq "sg13_hv_pmos" ? 0.6 : 0}]
-    dict set desc box [list [gastrostim::snap [expr {$frame(xleft) - $grow}]] [expr {$grow ? -0.6 : 0.0}] \
-                           [gastrostim::snap [expr {$frame(xright) + $grow}]] [gastrostim::snap [expr {$frame(ytop) + $grow}]]]
+    return [list [gastrostim::snap [expr {$frame(xleft) - $grow}]] [expr {$grow ? -0.6 : 0.0}] \
+                [gastrostim::snap [expr {$frame(xright) + $grow}]] [gastrostim::snap [expr {$frame(ytop) + $grow}]]]
 }
 
-# rows with their own dev make a mixed description
+# LATCH-UP TIES
+# A ring is the only tie of the body that it takes, so a cell that holds a device farther
+# from its edge than the kit's latch-up distance, less the ring's least space, is refused
+# before it is drawn. Mixed cells tie their own n-wells, so only their nmos count.
+proc gastrostim::array::tieable {cmd desc} {
+    lassign [farthest $desc] dev depth limit rule
+    if {$dev ne "" && $depth > $limit + 1e-9} {
+        gastrostim::fail $cmd "a $dev device of [dict get $desc name] lies [format %.2f $depth] um from a ring at its least space, past the kit's $limit um to a tie ($rule), so no ring can tie it"
+    }
+}
+
+# worst device: {dev depth limit rule}
+proc gastrostim::array::farthest {desc} {
+    plan desc frame
+    set space 0.0
+    lassign [outline $desc frame] x1 y1 x2 y2
+    set x1 [expr {$x1 - $space}]; set y1 [expr {$y1 - $space}]
+    set x2 [expr {$x2 + $space}]; set y2 [expr {$y2 + $space}]
+    set worst {}
+    set excess -1e9
+    set r 0
+    foreach row [dict get $desc rows] {
+        set dev $frame(dev,$r)
+        if {$dev eq "sg13_hv_pmos" && [mixed $desc]} {incr r; continue}
+        set lim [gastrostim::device::limits gastrostim::array $dev]
+        lassign [dict get $frame(geo,$r) diff] dx1 dx2
+        lassign [dict get $frame(geo,$r) diffy] dy1 dy2
+        set col 0
+        foreach slot [dict get $row slots] {
+            if {[dict get $slot role] ne ""} {
+                set x [gastrostim::snap [expr {$col * $frame(px,$r)}]]
+                set a [expr {$x + $dx1}]; set c [expr {$x + $dx2}]
+                set b [expr {$frame(rowy,$r) + $dy1}]; set e [expr {$frame(rowy,$r) + $dy2}]
+                if {$dev eq "sg13_hv_pmos"} {
+                    # every part of a pmos diffusion within LU.a
+                    set depth [expr {min([gastrostim::ring::deepest $a $c $x1 $x2], [gastrostim::ring::deepest $b $e $y1 $y2])}]
+                    set limit [dict get $lim latchup_pmos]
+                    set rule LU.a
+                } else {
+                    # some part of an nmos diffusion within LU.b
+                    set depth [expr {min([gastrostim::ring::nearest $a $c $x1 $x2], [gastrostim::ring::nearest $b $e $y1 $y2])}]
+                    set limit [dict get $lim latchup_nmos]
+                    set rule LU.b
+                }
+                if {$depth - $limit > $excess} {
+                    set excess [expr {$depth - $limit}]
+                    set worst [list $dev $depth $limit $rule]
+                }
+            }
+            incr col
+        }
+        incr r
+    }
+    return $worst
+}
+
+# rows of their own dev
 proc gastrostim::array::mixed {desc} {
     foreach row [dict get $desc rows] {
         if {[dict exists $row dev]} {return 1}
@@ -295,7 +375,7 @@ proc gastrostim::array::rowbody {desc row} {
     return [dict get $desc body]
 }
 
-# the device cell of each row, at the row's own size and dev, and the column pitches
+# device cells and column pitches
 proc gastrostim::array::units_of {descvar framevar} {
     upvar 1 $descvar desc $framevar frame
     variable gap_x
@@ -325,7 +405,7 @@ proc gastrostim::array::units_of {descvar framevar} {
     dict set desc kitcells $kitcells
 }
 
-# rows, taps and tracks bottom to top; the spine nets; the cell's extent; the n-well bands
+# vertical plan
 proc gastrostim::array::heights {descvar framevar} {
     upvar 1 $descvar desc $framevar frame
     variable gap_y
@@ -336,12 +416,15 @@ proc gastrostim::array::heights {descvar framevar} {
         set tie [dict get [gastrostim::device::limits gastrostim::array sg13_hv_pmos] well_tie]
         set tapheight [expr {2 * $tie + $gastrostim::ring::diff}]
     }
+
+    # stack, bottom to top
     set y 0.0
     set prev ""
     set frame(tracks) {}
     set frame(taps) {}
     foreach item [dict get $desc stack] {
         if {[string is integer -strict $item]} {
+            # row
             lassign [dict get $frame(geo,$item) bbox] bx1 by1 bx2 by2
             if {$prev eq "row"} {set y [expr {$y + $gap_y}]}
             set frame(rowy,$item) [gastrostim::snap [expr {$y - $by1}]]
@@ -349,11 +432,13 @@ proc gastrostim::array::heights {descvar framevar} {
             set y [expr {$y + $by2 - $by1}]
             set prev row
         } elseif {[dict exists $taps $item]} {
+            # tap
             set frame(extent,$item) [list $y [expr {$y + $tapheight}]]
             lappend frame(taps) [dict get $taps $item] [gastrostim::snap [expr {$y + $tapheight / 2.0}]]
             set y [expr {$y + $tapheight}]
             set prev tap
         } else {
+            # channel
             set nets [dict get [dict get $desc channels] $item]
             set y0 [expr {$y + $margin + $pitch / 2.0}]
             set k 0
@@ -369,6 +454,7 @@ proc gastrostim::array::heights {descvar framevar} {
     }
     set frame(ytop) $y
 
+    # spines
     set spines {}
     set seen {}
     dict for {ch nets} [dict get $desc channels] {
@@ -382,6 +468,8 @@ proc gastrostim::array::heights {descvar framevar} {
         if {$net ni $spines} {lappend spines $net}
     }
     set frame(spines) $spines
+
+    # extent
     set px $frame(px)
     set frame(xleft) [expr {-$px / 2.0}]
     set last 0.0
@@ -393,9 +481,9 @@ proc gastrostim::array::heights {descvar framevar} {
     set frame(bands) [expr {[mixed $desc] ? [bands $desc frame] : {}}]
 }
 
-# The n-well bands of a mixed description: each run of p rows and taps in the stack, from the
-# bottom of its first item to the top of its last, and as wide as the cell with the kit's
-# enclosure of the tap. Every band must hold a tap, and every n row keep the kit's space to it.
+# n-well bands of mixed rows
+# A band runs from the first to the last of adjacent p rows and taps. It must hold a tap, and
+# every n row must keep the kit's space to it.
 proc gastrostim::array::bands {desc framevar} {
     upvar 1 $framevar frame
     set lim [gastrostim::device::limits gastrostim::array sg13_hv_pmos]
@@ -458,9 +546,10 @@ proc gastrostim::array::devices {descvar framevar} {
     }
 }
 
-# Metal2 from each strip and gate to its track, or up to the strip of the slot above
+# strip and gate stubs
 proc gastrostim::array::stubs {descvar framevar} {
     upvar 1 $descvar desc $framevar frame
+    set h [gastrostim::route::half]
     set rows [dict get $desc rows]
     for {set r 0} {$r < $frame(rows)} {incr r} {
         set row [lindex $rows $r]
@@ -470,40 +559,42 @@ proc gastrostim::array::stubs {descvar framevar} {
             if {[dict get $slot role] eq ""} {incr col; continue}
             set x [expr {$col * $frame(px,$r)}]
             set y $frame(rowy,$r)
+
+            # strips
             foreach side {left right} conn {lconn rconn} {
                 lassign [dict get $frame(geo,$r) $side] sx sy1 sy2
                 set sx [expr {$x + $sx}]
-                set ch [dict get $slot $conn]
-                if {$ch eq "link"} {
+                set channel [dict get $slot $conn]
+                if {$channel eq "link"} {
                     if {$r + 1 < $frame(rows)} {
                         set above [lindex [dict get [lindex $rows [expr {$r + 1}]] slots] $col]
                         if {$above ne "" && [dict get $above $conn] eq "link"} {
                             link frame $r $side $col $sx [expr {$y + $sy2 - 0.1}]
                         }
                     }
-                } elseif {$ch ne ""} {
-                    set ty $frame(track,$ch,[dict get $slot $side])
+                } elseif {$channel ne ""} {
+                    set ty $frame(track,$channel,[dict get $slot $side])
                     beside frame $r $ty [dict get $slot $side]
                     if {$ty < $y} {
-                        gastrostim::route::vwire metal2 $sx [expr {$y + $sy1 + 0.1}] [expr {$ty - 0.15}]
+                        gastrostim::route::vwire metal2 $sx [expr {$y + $sy1 + 0.1}] [expr {$ty - $h}]
                     } else {
-                        gastrostim::route::vwire metal2 $sx [expr {$y + $sy2 - 0.1}] [expr {$ty + 0.15}]
+                        gastrostim::route::vwire metal2 $sx [expr {$y + $sy2 - 0.1}] [expr {$ty + $h}]
                     }
                     gastrostim::route::via via2 $sx $ty
                 }
             }
-            set ch [dict get $slot gconn]
-            if {$ch ne ""} {
-                set ty $frame(track,$ch,[dict get $slot gate])
+
+            # gate
+            set channel [dict get $slot gconn]
+            if {$channel ne ""} {
+                set ty $frame(track,$channel,[dict get $slot gate])
                 beside frame $r $ty [dict get $slot gate]
                 set yg [expr {$y + $gy}]
-                # Metal1 patch so that Metal1 encloses the Via1 by 0.05 um all round
-                gastrostim::route::rect metal1 [expr {$x - 0.15}] [expr {$yg - 0.15}] [expr {$x + 0.15}] [expr {$yg + 0.15}]
-                gastrostim::route::via via1 $x $yg
+                gastrostim::route::via1 $x $yg
                 if {$ty < $yg} {
-                    gastrostim::route::vwire metal2 $x [expr {$yg + 0.15}] [expr {$ty - 0.15}]
+                    gastrostim::route::vwire metal2 $x [expr {$yg + $h}] [expr {$ty - $h}]
                 } else {
-                    gastrostim::route::vwire metal2 $x [expr {$yg - 0.15}] [expr {$ty + 0.15}]
+                    gastrostim::route::vwire metal2 $x [expr {$yg - $h}] [expr {$ty + $h}]
                 }
                 gastrostim::route::via via2 $x $ty
             }
@@ -512,8 +603,7 @@ proc gastrostim::array::stubs {descvar framevar} {
     }
 }
 
-# A stub runs straight in Metal2, so it must stay clear of every other row: its track lies in
-# a channel next to its row.
+# A stub runs straight in Metal2, so its track must lie in a channel next to its own row.
 proc gastrostim::array::beside {framevar r ty net} {
     upvar 1 $framevar frame
     lassign $frame(extent,$r) y1 y2
@@ -528,9 +618,11 @@ proc gastrostim::array::beside {framevar r ty net} {
     }
 }
 
-# a strip of row R joined to the same strip of the row above; rows of two sizes jog in the gap
+# strip to the strip above
+# Rows of two sizes jog in the gap between them.
 proc gastrostim::array::link {framevar r side col sx ylo} {
     upvar 1 $framevar frame
+    set h [gastrostim::route::half]
     set ra [expr {$r + 1}]
     lassign [dict get $frame(geo,$ra) $side] ax ay1 -
     set ax [expr {$col * $frame(px,$ra) + $ax}]
@@ -540,9 +632,9 @@ proc gastrostim::array::link {framevar r side col sx ylo} {
         return
     }
     set ym [gastrostim::snap [expr {($frame(rowy,$r) + [lindex [dict get $frame(geo,$r) bbox] 3] + $frame(rowy,$ra) + [lindex [dict get $frame(geo,$ra) bbox] 1]) / 2.0}]]
-    gastrostim::route::vwire metal2 $sx $ylo [expr {$ym + 0.15}]
-    gastrostim::route::hwire metal2 $ym [expr {min($sx, $ax) - 0.15}] [expr {max($sx, $ax) + 0.15}]
-    gastrostim::route::vwire metal2 $ax [expr {$ym - 0.15}] $yhi
+    gastrostim::route::vwire metal2 $sx $ylo [expr {$ym + $h}]
+    gastrostim::route::hwire metal2 $ym [expr {min($sx, $ax) - $h}] [expr {max($sx, $ax) + $h}]
+    gastrostim::route::vwire metal2 $ax [expr {$ym - $h}] $yhi
 }
 
 proc gastrostim::array::tracks {framevar} {
@@ -555,23 +647,21 @@ proc gastrostim::array::tracks {framevar} {
 proc gastrostim::array::spines {framevar} {
     upvar 1 $framevar frame
     set pitch $gastrostim::route::pitch
+    set h [gastrostim::route::half]
     set k 0
     foreach net $frame(spines) {
         set sx [expr {$frame(spinex0) + $k * $pitch}]
         set ys [lsort -real [lmap {n ty} $frame(tracks) {if {$n ne $net} continue; set ty}]]
         set ts [lmap {n ty} $frame(taps) {if {$n ne $net} continue; set ty}]
         set all [lsort -real [concat $ys $ts]]
-        gastrostim::route::vwire metal2 $sx [expr {[lindex $all 0] - 0.15}] [expr {[lindex $all end] + 0.15}]
+        gastrostim::route::vwire metal2 $sx [expr {[lindex $all 0] - $h}] [expr {[lindex $all end] + $h}]
         foreach ty $ys {gastrostim::route::via via2 $sx $ty}
-        foreach ty $ts {
-            gastrostim::route::rect metal1 [expr {$sx - 0.15}] [expr {$ty - 0.15}] [expr {$sx + 0.15}] [expr {$ty + 0.15}]
-            gastrostim::route::via via1 $sx $ty
-        }
+        foreach ty $ts {gastrostim::route::via1 $sx $ty}
         incr k
     }
 }
 
-# each tap an ntap strip across the cell, contacted along its length like a ring side
+# ntap strips
 proc gastrostim::array::taps {framevar} {
     upvar 1 $framevar frame
     set diff $gastrostim::ring::diff
@@ -588,7 +678,7 @@ proc gastrostim::array::taps {framevar} {
     }
 }
 
-# one n-well over a whole array of pmos units, or over each band of a mixed description
+# n-well
 proc gastrostim::array::well {descvar framevar} {
     upvar 1 $descvar desc $framevar frame
     if {[mixed $desc]} {
@@ -600,12 +690,12 @@ proc gastrostim::array::well {descvar framevar} {
     }
 }
 
-# each port at the right end of the lowest track of its net
+# ports at the lowest track
 proc gastrostim::array::ports {descvar framevar} {
     upvar 1 $descvar desc $framevar frame
     set index 1
     set portxy {}
-    set x [expr {$frame(xright) - 0.15}]
+    set x [expr {$frame(xright) - [gastrostim::route::half]}]
     foreach p [dict get $desc ports] {
         set ys [lmap {n ty} $frame(tracks) {if {$n ne $p} continue; set ty}]
         if {![llength $ys]} {error "gastrostim::array: port $p has no track"}

@@ -1,5 +1,5 @@
 namespace eval gastrostim::comparator {
-    # size pair -> device, the cells that hold it, what it sizes
+    # size pair: device, cells, what it sizes
     variable sizes {
         f  {sg13_hv_nmos core "the comparator's follower"}
         l  {sg13_hv_pmos both "the limiter"}
@@ -23,6 +23,8 @@ proc gastrostim::comparator::check {cmd varname arglist} {
     upvar 1 $varname o
     variable sizes
     set cell [expr {[dict get $o bias] ? "bias" : "core"}]
+
+    # options of the other cell
     foreach {key spec} $sizes {
         lassign $spec dev where what
         if {$where eq "both" || $where eq $cell} continue
@@ -37,6 +39,8 @@ proc gastrostim::comparator::check {cmd varname arglist} {
     if {$cell eq "core" && [lsearch -exact $arglist -replicas] >= 0} {
         gastrostim::fail $cmd "-replicas counts the bias cell's follower replica; give -bias to draw that cell"
     }
+
+    # sizes
     foreach {key spec} $sizes {
         lassign $spec dev where
         if {$where ne "both" && $where ne $cell} continue
@@ -74,18 +78,17 @@ proc gastrostim::comparator::draw {cmd o} {
     set n [dict get $counts sg13_hv_nmos]
     set p [dict get $counts sg13_hv_pmos]
     puts "$cmd: [dict get $desc name]: [expr {$n + $p}] devices ($n sg13_hv_nmos, $p sg13_hv_pmos) in [llength [dict get $desc rows]] rows, the p rows in one n-well tied to vdd inside the cell"
-    return [gastrostim::array::finish $desc [dict get $o replace]]
+    return [gastrostim::array::finish $cmd $desc [dict get $o replace]]
 }
 
-# a device slot: drain on the left strip unless DRAIN says right
+# device slot, drain left by default
 proc gastrostim::comparator::slot {role left gate right lconn gconn rconn {drain left}} {
     return [dict create name "" role $role group -1 left $left right $right gate $gate \
                 lconn $lconn rconn $rconn gconn $gconn drain $drain]
 }
 
 proc gastrostim::comparator::row {dev gate w l slots} {
-    set body [expr {$dev eq "sg13_hv_nmos" ? "vss" : "vdd"}]
-    return [dict create gate $gate slots $slots w $w l $l dev $dev body $body]
+    return [dict create gate $gate slots $slots w $w l $l dev $dev body [gastrostim::array::rail $dev]]
 }
 
 # COMPARATOR
@@ -105,7 +108,7 @@ proc gastrostim::comparator::core_desc {o} {
         [row $p bottom $wp1 $lp1 [list [slot switch o1 nk m c4 c4 link]]] \
         [row $p top $wl $ll [list [slot limiter vdd vlim m c5 c5 link right]]]]
     set channels [dict create c0 {vss nk} c1 {n1m o1 vclamp} c2 {vdd nk vss} c3 {o1 dk vdd} c4 {o1 nk} c5 {vdd vlim}]
-    return [dict create name $name kind comparator dev $n devs [list $n $p] rail vss body vss \
+    return [dict create name $name kind comparator dev $n body vss \
                 about "comparator: follower W=${wf}u L=${lf}u, limiter W=${wl}u L=${ll}u, first inverter p W=${wp1}u L=${lp1}u and n stack 2 x W=${wn1}u L=${ln1}u, output inverter p W=${wp2}u L=${lp2}u n W=${wn2}u L=${ln2}u" \
                 columns row rows $rows stack {c0 0 c1 1 c2 2 c3 3 c4 t0 4 5 c5} channels $channels \
                 taps {t0 vdd} ports {vdd vss vclamp vlim nk dk}]
@@ -129,7 +132,7 @@ proc gastrostim::comparator::bias_desc {o} {
         [row $p bottom $wp1 $lp1 [list [slot switch a a mr c3 c3 link]]] \
         [row $p top $wl $ll [list [slot limiter vdd vlim mr c4 c4 link right] [slot limiter vdd vlim vlim c4 c4 c4 right]]]]
     set channels [dict create c0 {vclamp} c1 {a} c2 {vss d1m vdd p2m vclamp} c3 {vlim a} c4 {vdd vlim}]
-    return [dict create name $name kind comparator dev $n devs [list $n $p] rail vss body vss \
+    return [dict create name $name kind comparator dev $n body vss \
                 about "comparator bias: limiter copies 2 x W=${wl}u L=${ll}u, switch copy W=${wp1}u L=${lp1}u, n stack copy 2 x W=${wn1}u L=${ln1}u, replica source pair 2 x W=${ws}u L=${ls}u, follower replica $replicas x W=${wr}u L=${lr}u" \
                 columns row rows $rows stack {c0 0 c1 1 c2 2 c3 t0 3 4 c4} channels $channels \
                 taps {t0 vdd} ports {vdd vss vlim vclamp}]

@@ -8,7 +8,7 @@ namespace eval gastrostim::device {
     variable reads 0
 }
 
-# the kit's folder, from the tech file that Magic loaded
+# kit folder, from Magic's tech file
 proc gastrostim::device::kit {} {
     return [file dirname [file dirname [file dirname [tech filename]]]]
 }
@@ -32,9 +32,8 @@ proc gastrostim::device::readjson {cmd path} {
 }
 
 # SIZE LIMITS
-# W and L of DEV that the kit allows: the tighter of its Magic generator's lmin and wmin and
-# of the sizes its PCell library states (the hv models' valid range); and the kit's design
-# rules that the drawing must keep
+# W and L take the tighter of the Magic generator's lmin and wmin and the PCell library's
+# stated sizes, which are the hv models' valid range.
 proc gastrostim::device::limits {cmd dev} {
     variable limits
     variable pycell
@@ -46,6 +45,8 @@ proc gastrostim::device::limits {cmd dev} {
         gastrostim::fail $cmd "the kit's Magic generator of $dev is not loaded (start Magic with the kit's rc file)"
     }
     set prefix [dict get $pycell [string range $dev 8 end]]
+
+    # sizes
     set out {}
     foreach {key from} [list wmin minW wmax maxW lmin minL lmax maxL] {
         set name ${prefix}_$from
@@ -57,6 +58,8 @@ proc gastrostim::device::limits {cmd dev} {
     foreach key {wmin lmin} {
         dict set out $key [expr {max([dict get $out $key], [dict get $generator $key])}]
     }
+
+    # rules
     foreach {key rule} {m1_area M1_d metal_space Mn_b latchup_pmos LU_a latchup_nmos LU_b well_tie NW_e1 well_space NW_d1 well_ptap NW_f1} {
         if {![dict exists $rules $rule]} {gastrostim::fail $cmd "the kit's rule deck states no $rule"}
         dict set out $key [dict get $rules $rule]
@@ -65,7 +68,7 @@ proc gastrostim::device::limits {cmd dev} {
     return $out
 }
 
-# -OPTION VALUE of DEV within the kit's range of KIND (w or l)
+# W or L within the kit's range
 proc gastrostim::device::within {cmd option value dev kind} {
     set lim [limits $cmd $dev]
     set lo [dict get $lim ${kind}min]
@@ -79,9 +82,7 @@ proc gastrostim::device::within {cmd option value dev kind} {
     }
 }
 
-# a unit of W x L that this library's wiring fits: the Metal1 of each diffusion strip must keep
-# the kit's least area, and the gate's Metal2 stub must keep the Metal2 space to the stubs
-# of the strips beside it
+# strip Metal1 area, gate stub space
 proc gastrostim::device::routable {cmd wopt lopt dev w l} {
     set lim [limits $cmd $dev]
     set area [dict get $lim m1_area]
@@ -94,7 +95,7 @@ proc gastrostim::device::routable {cmd wopt lopt dev w l} {
     }
 }
 
-# how far a unit misses, in um of W or of L (0 or less when it fits)
+# shortfall in um, 0 or less fits
 proc gastrostim::device::metal1_short {dev w l area} {
     lassign [dict get [make $dev $w $l bottom] m1] m1w m1h
     return [expr {$area / $m1w - $m1h}]
@@ -120,11 +121,11 @@ proc gastrostim::device::least {dev w l kind rule} {
 }
 
 # UNIT DEVICE
-# the kit's own generator (guard ring off, one finger, no via on the gate pad) and the geometry
-# the array needs, in um about the device's origin:
+# The kit's own generator, with no guard ring, one finger and no via on the gate pad. The
+# geometry is in um about the device's origin:
 #   cell   the kit cell's name (a hash of its parameters)
 #   bbox   {x1 y1 x2 y2}
-#   diff   {x1 x2}, the diffusion's extent in x
+#   diff   {x1 x2}, the diffusion's extent in x; diffy {y1 y2} in y
 #   left   {x y1 y2}, centre x of the left strip and the extent in y of its Metal2; right alike
 #   gate   {x y}, centre of the gate contact (GATE is bottom or top)
 #   m1     {w h}, the Metal1 over one strip
@@ -142,7 +143,7 @@ proc gastrostim::device::make {dev w l gate} {
     box values 0 0 0 0
     set cell [magic::gencell_makecell sg13g2::$dev w $w l $l nf 1 m 1 guard 0 \
                   topc $topc botc $botc viagate 0 viasrc 100 viadrn 100]
-    set geo [dict create cell $cell dev $dev w $w l $l gate_side $gate]
+    set geo [dict create cell $cell dev $dev w $w l $l]
 
     # geometry as Magic saves it
     set base [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
@@ -154,8 +155,9 @@ proc gastrostim::device::make {dev w l gate} {
     file delete -force $tmp
     set rects [dict get $mag rects]
 
+    # extents
     set bx1 1e9; set by1 1e9; set bx2 -1e9; set by2 -1e9
-    set dx1 1e9; set dx2 -1e9
+    set dx1 1e9; set dy1 1e9; set dx2 -1e9; set dy2 -1e9
     foreach {layer r} $rects {
         lassign $r x1 y1 x2 y2
         if {$layer eq "checkpaint"} continue
@@ -163,11 +165,14 @@ proc gastrostim::device::make {dev w l gate} {
         set bx2 [expr {max($bx2,$x2)}]; set by2 [expr {max($by2,$y2)}]
         if {[string match *diff* $layer]} {
             set dx1 [expr {min($dx1,$x1)}]; set dx2 [expr {max($dx2,$x2)}]
+            set dy1 [expr {min($dy1,$y1)}]; set dy2 [expr {max($dy2,$y2)}]
         }
     }
     dict set geo bbox [list $bx1 $by1 $bx2 $by2]
     dict set geo diff [list $dx1 $dx2]
+    dict set geo diffy [list $dy1 $dy2]
 
+    # strips and gate
     set strips {}
     foreach lab [dict get $mag labels] {
         lassign $lab name - x y
@@ -190,7 +195,7 @@ proc gastrostim::device::make {dev w l gate} {
     }
     set strips [lsort -real -index 0 $strips]
     if {[llength $strips] != 2 || ![dict exists $geo gate]} {
-        error "gastrostim::device: the kit cell $cell has not the two strips and gate expected"
+        error "gastrostim::device: the kit cell $cell does not hold the two strips and the gate expected"
     }
     dict set geo left [lindex $strips 0]
     dict set geo right [lindex $strips 1]
@@ -198,8 +203,8 @@ proc gastrostim::device::make {dev w l gate} {
     return $geo
 }
 
-# {w h} of the Metal1 over a strip: every Metal1, Via1 and diffusion contact rect within
-# 0.2 um of the strip's contact SEED (Magic saves Metal1 under a contact as the contact)
+# Metal1 over a strip, {w h}
+# Magic saves Metal1 under a contact as the contact, so the contact rects count as Metal1.
 proc gastrostim::device::strip_metal1 {rects seed} {
     lassign $seed sx1 sy1 sx2 sy2
     set mx1 $sx1; set my1 $sy1; set mx2 $sx2; set my2 $sy2

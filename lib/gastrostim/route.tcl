@@ -4,6 +4,11 @@ namespace eval gastrostim::route {
     variable pitch 0.80      ;# track pitch in a channel
 }
 
+proc gastrostim::route::half {} {
+    variable wire
+    return [expr {$wire / 2.0}]
+}
+
 proc gastrostim::route::rect {layer x1 y1 x2 y2} {
     set s gastrostim::snap
     box values [$s [expr {min($x1,$x2)}]] [$s [expr {min($y1,$y2)}]] [$s [expr {max($x1,$x2)}]] [$s [expr {max($y1,$y2)}]]
@@ -11,14 +16,12 @@ proc gastrostim::route::rect {layer x1 y1 x2 y2} {
 }
 
 proc gastrostim::route::vwire {layer x y1 y2} {
-    variable wire
-    set h [expr {$wire / 2.0}]
+    set h [half]
     rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
 }
 
 proc gastrostim::route::hwire {layer y x1 x2} {
-    variable wire
-    set h [expr {$wire / 2.0}]
+    set h [half]
     rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
 }
 
@@ -26,6 +29,20 @@ proc gastrostim::route::via {type x y} {
     variable via
     set h [expr {$via / 2.0}]
     rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# square of LAYER, one wire wide
+proc gastrostim::route::pad {layer x y} {
+    set h [half]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Via1 with its Metal1 patch
+# A gate contact or a tap carries too little Metal1 round the cut, so a patch the width of a
+# wire gives the Metal1 enclosure of the Via1.
+proc gastrostim::route::via1 {x y} {
+    pad metal1 $x $y
+    via via1 $x $y
 }
 
 proc gastrostim::route::portlabel {layer name x y index} {

@@ -15,8 +15,11 @@ proc gastrostim::schematic::write {desc} {
 proc gastrostim::schematic::sch_text {desc} {
     variable header
     set name [dict get $desc name]
+
+    # title
     set out "$header\nG {}\nK {}\nV {}\nS {}\nE {}\n"
-    append out "T {[dict get $desc name]: [about $desc]} 0 -160 0 0 0.4 0.4 {}\n"
+    append out "T {$name: [about $desc]} 0 -160 0 0 0.4 0.4 {}\n"
+
     # ports
     set y 0
     set i 1
@@ -25,23 +28,25 @@ proc gastrostim::schematic::sch_text {desc} {
         incr y 40
         incr i
     }
+
+    # cells of cells, labels on the symbol's pins at x - 150
     set n 1
     if {[dict exists $desc instances]} {
-        # cells of cells
         set x 200
         foreach inst [dict get $desc instances] {
-            lassign $inst iname cell pins nets
+            lassign $inst iname cell - nets
             append out "C {$cell.sym} $x 0 0 0 {name=$iname}\n"
             set py 0
-            foreach pin $pins net $nets {
+            foreach net $nets {
                 append out "C {lab_pin.sym} [expr {$x - 150}] [expr {-40 + 20 * $py}] 0 0 {name=l$n lab=$net}\n"
                 incr n
                 incr py
             }
         }
-        # labels sit on the symbol's pins at x - 150
         return $out
     }
+
+    # devices
     set r 0
     foreach row [dict get $desc rows] {
         set sym [gastrostim::array::rowdev $desc $row]
@@ -54,10 +59,9 @@ proc gastrostim::schematic::sch_text {desc} {
                 set x [expr {200 + $col * 160}]
                 set y [expr {600 - $r * 160}]
                 append out "C {sg13g2_pr/$sym.sym} $x $y 0 0 {name=[dict get $slot name]\nl=${l}u\nw=${w}u\nng=1\nm=1\nmodel=$sym\nspiceprefix=X\n}\n"
-                # drain on the left strip unless the slot names the right
+                # terminals; the kit's pmos symbol has D at the bottom pin, its nmos symbol at the top
                 set dside [expr {[dict exists $slot drain] ? [dict get $slot drain] : "left"}]
                 set sside [expr {$dside eq "left" ? "right" : "left"}]
-                # the kit's pmos symbol has D at the bottom pin, its nmos symbol at the top
                 set dy [expr {$sym eq "sg13_hv_pmos" ? 30 : -30}]
                 foreach {dx dy net flip} [list 20 $dy [dict get $slot $dside] 1 -20 0 [dict get $slot gate] 0 \
                                               20 [expr {-$dy}] [dict get $slot $sside] 1 20 0 $body 1] {
