@@ -284,7 +284,7 @@ proc gastrostim::array::plan {descvar framevar} {
     heights desc frame
 }
 
-# cell box, with the n-well of a pmos array or the bands of a mixed one
+# cell box, wells included
 proc gastrostim::array::outline {desc framevar} {
     upvar 1 $framevar frame
     if {[mixed $desc]} {
