@@ -14,3 +14,9 @@ gastrostim::ring -type ptap -around bounds_n_greatest_core -name bounds_n_greate
 # a pmos array of these units is tied by its ring only when it stays two rows high
 gastrostim::mirror -style cascode -dev sg13_hv_pmos -w 10 -l 10 -ratio {1 1} -dummies 0 -name bounds_p_greatest_core
 gastrostim::ring -type ntap -around bounds_p_greatest_core -name bounds_p_greatest
+
+# rings at their least space: a ptap ring's pSD keeps pSD.j1 from the n gates, while no rule
+# holds an ntap ring off the pmos units inside their n-well's margin, so one grid step is its least
+set least [gastrostim::ring::least gastrostim::ring ptap bounds_n_least_core [dict get $gastrostim::desc(bounds_n_least_core) box]]
+gastrostim::ring -type ptap -around bounds_n_least_core -space [lindex $least 0] -name bounds_n_space
+gastrostim::ring -type ntap -around bounds_p_least_core -space $gastrostim::um -name bounds_p_space

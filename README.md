@@ -93,18 +93,47 @@ Every mirror and array call prints one line with its pattern, whether it is comm
 each group's offset.
 
 Rules that a call keeps:
+- Sizes and counts are plain decimal numbers (`2.5`, `.5`, `10`). Hex, exponent and
+  leading-zero forms such as `0x5`, `1e1` and `010` are refused, because Tcl would read them as
+  other values.
 - W and L lie within the kit's range for the device (its PCell library's stated sizes and its Magic
   generator's `lmin` and `wmin`: W 0.3 to 10 um, L 0.45 to 10 um for nmos and 0.4 to 10 um for
   pmos), and within what the library's wiring fits (W at least 0.44 um for the strips' Metal1
   area, L at least 0.64 um for the Metal2 space beside the gate stub).
 - A ptap ring goes around nmos units and an ntap ring around pmos units. Every device inside must
   lie within the kit's latch-up distance of the ring (20 um), because the ring is the only tie.
+- The ring's net is the body net of the devices that it ties, read from the cell's description
+  or, for a cell read from the output folder, from its saved schematic. That net must be a
+  Metal3 port of the cell, where the ring's strap lands. A `-net` that names another net is
+  refused, and without `-net` the ring takes the body's net.
+- `-space` is at least the least space that the kit's rule deck allows between the ring and the
+  cell's own layers (the ring's pSD to n gates by pSD.j1 and to n diffusion by pSD.d, the pSD of
+  p devices to an ntap by pSD.i1 and pSD.c, diffusion to poly and diffusion by Gat.d and Act.b,
+  contacts and Metal1 by Cnt.b, Cnt.e, Cnt.f and M1.b, the strap by Mn.b, a ptap to an n-well by
+  NW.f1). It is worked out from how deep each layer lies inside the cell's box. Around nmos
+  units this gives 0.25 um (pSD.j1), and around a comparator cell 0.62 um (NW.f1). No rule holds
+  an ntap ring off pmos units, which lie 0.6 um inside their n-well, so any space above 0 will do.
 - A name already drawn, in the session or in the output folder, is refused unless the call gives
   `-replace`. A replaced cell names the cells that hold it, which must be drawn again, and kit
   device cells that nothing places any more are removed from the output folder.
+- A name that the kit holds is refused. These names are read from the kit: its xschem symbols,
+  xschem's own symbols (`iopin`, `lab_pin`), which the kit's xschemrc puts on the symbol path,
+  the cells of its LEF libraries and of `sg13g2_pr.gds`, the devices of its Magic extraction,
+  and every `TYPE_HASH` that one of its Magic generators can make. Such a name would be resolved
+  to the kit's symbol or device, or written over a kit device cell.
+- A name is at most 125 characters long, because Magic 8.3 crashes when it places a cell with a
+  longer name. On a file system whose longest file name is shorter than 136 bytes, the file
+  system's limit (`getconf NAME_MAX`) less `.xschem.log`, the longest suffix of a cell's views,
+  is the bound.
+- `gastrostim::output` refuses a path that is a file or lies under one.
 - Without `-name`, a counter per kind gives `mirror0`, `array0`, `ring0` for interactive use. The
   project's own cells always pass `-name`.
 - A bad option or value stops the call with one line that names it and its bound, and writes
   nothing.
 
-A cell becomes clean in DRC (latch-up ties) and LVS (a tied body) once it is ringed.
+A cell is clean in DRC and LVS only once it is ringed, because the ring is the only tie of its
+body. The ring call refuses a space below the rules' least, a net other than the body's and the
+kit's names, each of which breaks one of the checks. The cells of `cells/mirrors.tcl` and
+`cells/bounds.tcl` are held to both checks in the mirrors' sign-off, and the comparator cells in
+their own. The bound cells include rings at the least space around the least nmos and pmos
+units (`bounds_n_space` at 0.25 um, `bounds_p_space` at one grid step, 0.005 um).
