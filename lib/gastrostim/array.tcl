@@ -162,8 +162,8 @@ proc gastrostim::array::check {cmd varname} {
     if {$groups eq ""} {dict set o groups [list $units]; set groups [list $units]}
     set sum 0
     foreach g $groups {
-        if {![string is integer -strict $g] || $g < 1} {
-            gastrostim::fail $cmd "-groups entries must be whole numbers of at least 1, not '$g'"
+        if {![regexp {^[1-9][0-9]*$} $g]} {
+            gastrostim::fail $cmd "-groups entries must be plain decimal whole numbers of at least 1, not '$g'"
         }
         incr sum $g
     }
@@ -302,20 +302,22 @@ proc gastrostim::array::outline {desc framevar} {
 }
 
 # LATCH-UP TIES
-# A ring is the only tie of the body that it takes, so a cell that holds a device farther
-# from its edge than the kit's latch-up distance, less the ring's least space, is refused
+# A ring is the only tie of the body that it takes, so a cell with a device farther from a
+# ring at the space that every cell can take than the kit's latch-up distance is refused
 # before it is drawn. Mixed cells tie their own n-wells, so only their nmos count.
 proc gastrostim::array::tieable {cmd desc} {
-    lassign [farthest $desc] dev depth limit rule
+    lassign [farthest $desc] dev depth limit rule space
     if {$dev ne "" && $depth > $limit + 1e-9} {
-        gastrostim::fail $cmd "a $dev device of [dict get $desc name] lies [format %.2f $depth] um from a ring at its least space, past the kit's $limit um to a tie ($rule), so no ring can tie it"
+        gastrostim::fail $cmd "a $dev device of [dict get $desc name] lies [format %.2f $depth] um from a ring at [format %.2f $space] um, past the kit's $limit um to a tie ($rule), so no ring can tie it"
     }
 }
 
-# worst device: {dev depth limit rule}
+# worst device: {dev depth limit rule space}
 proc gastrostim::array::farthest {desc} {
     plan desc frame
-    set space 0.0
+    set mixed [mixed $desc]
+    set type [expr {$mixed || [dict get $desc dev] eq "sg13_hv_nmos" ? "ptap" : "ntap"}]
+    set space [gastrostim::ring::most gastrostim::array $type $mixed]
     lassign [outline $desc frame] x1 y1 x2 y2
     set x1 [expr {$x1 - $space}]; set y1 [expr {$y1 - $space}]
     set x2 [expr {$x2 + $space}]; set y2 [expr {$y2 + $space}]
@@ -324,7 +326,7 @@ proc gastrostim::array::farthest {desc} {
     set r 0
     foreach row [dict get $desc rows] {
         set dev $frame(dev,$r)
-        if {$dev eq "sg13_hv_pmos" && [mixed $desc]} {incr r; continue}
+        if {$dev eq "sg13_hv_pmos" && $mixed} {incr r; continue}
         set lim [gastrostim::device::limits gastrostim::array $dev]
         lassign [dict get $frame(geo,$r) diff] dx1 dx2
         lassign [dict get $frame(geo,$r) diffy] dy1 dy2
@@ -347,7 +349,7 @@ proc gastrostim::array::farthest {desc} {
                 }
                 if {$depth - $limit > $excess} {
                     set excess [expr {$depth - $limit}]
-                    set worst [list $dev $depth $limit $rule]
+                    set worst [list $dev $depth $limit $rule $space]
                 }
             }
             incr col

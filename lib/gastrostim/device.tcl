@@ -60,7 +60,7 @@ proc gastrostim::device::limits {cmd dev} {
     }
 
     # rules
-    foreach {key rule} {m1_area M1_d metal_space Mn_b latchup_pmos LU_a latchup_nmos LU_b well_tie NW_e1 well_space NW_d1 well_ptap NW_f1} {
+    foreach {key rule} {m1_area M1_d metal_space Mn_b latchup_pmos LU_a latchup_nmos LU_b well_tie NW_e1 well_space NW_d1} {
         if {![dict exists $rules $rule]} {gastrostim::fail $cmd "the kit's rule deck states no $rule"}
         dict set out $key [dict get $rules $rule]
     }

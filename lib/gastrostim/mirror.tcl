@@ -35,8 +35,8 @@ proc gastrostim::mirror::check {cmd varname arglist} {
         gastrostim::fail $cmd "-ratio needs the diode branch and at least one output, not '$ratio'"
     }
     foreach r $ratio {
-        if {![string is integer -strict $r] || $r < 1} {
-            gastrostim::fail $cmd "-ratio entries must be whole numbers of at least 1, not '$r'"
+        if {![regexp {^[1-9][0-9]*$} $r]} {
+            gastrostim::fail $cmd "-ratio entries must be plain decimal whole numbers of at least 1, not '$r'"
         }
     }
 
@@ -76,10 +76,10 @@ proc gastrostim::mirror::describe {o} {
 proc gastrostim::mirror::stack_bound {cmd o} {
     set bias [dict get $o bias]
     if {![beyond [describe $o]]} return
-    lassign [gastrostim::array::farthest [describe $o]] dev depth limit rule
+    lassign [gastrostim::array::farthest [describe $o]] dev depth limit rule space
     for {set k [expr {$bias - 2}]} {$k >= 2} {incr k -2} {
         if {![beyond [describe [dict replace $o bias $k]]]} {
-            gastrostim::fail $cmd "-bias $bias is above $k, the longest stack at these sizes that a ring can tie (a $dev unit lies [format %.2f $depth] um from the ring, past the kit's $limit um to a tie, $rule)"
+            gastrostim::fail $cmd "-bias $bias is above $k, the longest stack at these sizes that a ring can tie (a $dev unit lies [format %.2f $depth] um from a ring at [format %.2f $space] um, past the kit's $limit um to a tie, $rule)"
         }
     }
 }

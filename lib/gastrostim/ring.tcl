@@ -287,6 +287,29 @@ proc gastrostim::ring::rule {cmd key} {
     return [dict get $deck $key]
 }
 
+# ring edges out from the tap's inner edge
+proc gastrostim::ring::outsets {cmd type} {
+    variable diff
+    variable cont
+    variable m1
+    set implant [rule $cmd [expr {$type eq "ptap" ? "pSD_c1" : "pSD_d1"}]]
+    return [dict create diffusion 0.0 implant [expr {-$implant}] contact [expr {($diff - $cont) / 2.0}] \
+                metal1 [expr {($diff - $m1) / 2.0}] strap [expr {($diff - $gastrostim::route::wire) / 2.0}]]
+}
+
+# The greatest least space of any cell whose shapes reach its box: a cell that a ring at this
+# space cannot tie is refused before it is drawn. NW.f1 counts only with WELL.
+proc gastrostim::ring::most {cmd type well} {
+    variable spacing
+    set outset [outsets $cmd $type]
+    set need 0.0
+    foreach {key edge layers} [concat [dict get $spacing both] [dict get $spacing $type]] {
+        if {$key eq "NW_f1" && !$well} continue
+        set need [expr {max($need, [rule $cmd $key] - [dict get $outset $edge])}]
+    }
+    return $need
+}
+
 # The space at which every rule of the tap holds: the rule's value, less how far its edge of
 # the ring lies out from the tap's inner edge, less how deep the nearest shape of its layers
 # lies inside the box. Magic writes a ptap's pSD past its diffusion by exactly pSD.c1, and
@@ -294,12 +317,7 @@ proc gastrostim::ring::rule {cmd key} {
 # lies that much nearer the cell.
 proc gastrostim::ring::least {cmd type around box} {
     variable spacing
-    variable diff
-    variable cont
-    variable m1
-    set implant [rule $cmd [expr {$type eq "ptap" ? "pSD_c1" : "pSD_d1"}]]
-    set outset [dict create diffusion 0.0 implant [expr {-$implant}] contact [expr {($diff - $cont) / 2.0}] \
-                 metal1 [expr {($diff - $m1) / 2.0}] strap [expr {($diff - $gastrostim::route::wire) / 2.0}]]
+    set outset [outsets $cmd $type]
     set rules [concat [dict get $spacing both] [dict get $spacing $type]]
 
     # least depth of each layer
