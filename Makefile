@@ -6,6 +6,7 @@ BENCH ?=
 CORNER ?= tt
 RUNS ?=
 SEED ?= 1
+CONFIG := signoff/$(BLOCK).toml
 BUILD := build
 VIEWS := $(BUILD)/views
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -33,10 +34,15 @@ views:
 	done
 	@echo "views: $$(ls $(VIEWS)/*.mag | wc -l) cells in $(VIEWS)"
 
-gds: views
-	mkdir -p $(BUILD)/gds
-	GASTROSTIM_VIEWS=$(VIEWS) GASTROSTIM_GDS=$(BUILD)/gds GASTROSTIM_BLOCK=$(BLOCK) GASTROSTIM_SCRIPT=cells/gds.tcl \
-	  $(MAGIC) cells/batch.tcl </dev/null >$(BUILD)/gds/$(BLOCK).log 2>&1 || { cat $(BUILD)/gds/$(BLOCK).log; exit 1; }
+# gds and mc read their arguments before they rebuild the views, so the views are made from the
+# recipe rather than named as a prerequisite.
+gds:
+	@test -f $(CONFIG) || { echo "gds: no configuration $(CONFIG) for BLOCK=$(BLOCK)"; exit 1; }
+	@$(MAKE) --no-print-directory views
+	@mkdir -p $(BUILD)/gds
+	@GASTROSTIM_VIEWS=$(VIEWS) GASTROSTIM_GDS=$(BUILD)/gds GASTROSTIM_CONFIG=$(CONFIG) GASTROSTIM_SCRIPT=cells/gds.tcl \
+	  $(MAGIC) cells/batch.tcl </dev/null >$(BUILD)/gds/$(BLOCK).log
+	@echo "gds: $$(grep -c '^gds: wrote ' $(BUILD)/gds/$(BLOCK).log) cells of $(CONFIG) in $(BUILD)/gds"
 
 signoff: views
 	signoff run signoff/$(BLOCK).toml

@@ -1,0 +1,2 @@
+[library]
+cells = "mirror_n_basic"

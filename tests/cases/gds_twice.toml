@@ -1,0 +1,3 @@
+[library]
+cells = ["mirror_n_basic"]
+cells = ["mirror_n_cascode"]

@@ -1,0 +1,7 @@
+[library]
+cells = ["mirror_n_basic",
+         "mirror_n_cascode"
+layout = "build/views/{cell}.mag"
+
+[[cell]]
+name = "mirror_n_basic"
