@@ -6,6 +6,7 @@ BENCH ?=
 CORNER ?= tt
 RUNS ?=
 SEED ?= 1
+JOBS ?=
 CONFIG := signoff/$(BLOCK).toml
 BUILD := build
 VIEWS := $(BUILD)/views
@@ -45,16 +46,16 @@ gds:
 	@echo "gds: $$(grep -c '^gds: wrote ' $(BUILD)/gds/$(BLOCK).log) cells of $(CONFIG) in $(BUILD)/gds"
 
 signoff: views
-	signoff run signoff/$(BLOCK).toml
+	signoff run $(CONFIG)
 
 sim: views
 	@test -n "$(BENCH)" || { echo "sim: name the bench, BENCH=..."; exit 1; }
-	signoff sim signoff/$(BLOCK).toml $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-mc: views
-	@test -n "$(BENCH)" || { echo "mc: name the bench, BENCH=..."; exit 1; }
-	@test -n "$(RUNS)" || { echo "mc: give the number of samples, RUNS=..."; exit 1; }
-	bash tools/mc.sh signoff/$(BLOCK).toml $(BENCH) $(RUNS) $(SEED)
+mc:
+	@bash tools/mc.sh --check "$(CONFIG)" "$(BENCH)" "$(RUNS)" "$(SEED)" "$(JOBS)" >/dev/null
+	@$(MAKE) --no-print-directory views
+	bash tools/mc.sh "$(CONFIG)" "$(BENCH)" "$(RUNS)" "$(SEED)" "$(JOBS)"
 
 test:
 	bash tests/run
