@@ -23,13 +23,16 @@ that failed is on the pending list, which is not a sign-off.
 
 Other targets:
 - `make signoff BLOCK=comparator` signs off the comparator cells. CI runs both sign-offs.
-- `make views` and `make gds BLOCK=mirrors`.
+- `make views` builds every view into `build/views`. `make gds BLOCK=mirrors` writes the GDS of
+  every cell in the `[library]` cells list of `signoff/mirrors.toml` into `build/gds`.
 - `make sim BLOCK=mirrors BENCH=mirror_n_cascode CORNER=ss` runs one bench on the extracted
   netlist, for design work.
-- `make mc BLOCK=mirrors BENCH=mirror_n_basic RUNS=400 [SEED=1]` runs more mismatch samples of a
-  bench at tt on the extracted netlist (seeds SEED … SEED+RUNS−1, one ngspice thread a run) and
-  prints the mean, σ and worst of each figure. It is a study, not a gate. Over seeds 1 … 40 it
-  gives the sign-off's own σ.
+- `make mc BLOCK=mirrors BENCH=mirror_n_basic RUNS=400 [SEED=1] [JOBS=N]` runs more mismatch
+  samples of a bench at tt on the extracted netlist (seeds SEED … SEED+RUNS−1, one ngspice thread
+  a run, JOBS runs at a time, by default one a core). For each figure it prints the mean, σ, the
+  least and greatest samples with their seeds, and the worst sample where a row of the
+  configuration bounds the figure in every sample (the least under a min, the greatest under a
+  max). It is a study, not a gate. Over seeds 1 … 40 it gives the sign-off's own σ.
 - `make cace`, `make lvs-kit`, `make ringcheck` and `make datasheet` are not built yet and say so.
 
 ## What is here
@@ -52,16 +55,18 @@ Start Magic 8.3 with the kit's rc file and load the package:
 
     % lappend auto_path /path/to/gastrostim/lib
     % package require gastrostim
-    % gastrostim::output ./build/views
+    % gastrostim::output ./my_views
     % gastrostim::mirror -style cascode -dev sg13_hv_nmos -w 2 -l 4 -ratio {1 1 2 4} -dummies 1   ;# mirror0
     % gastrostim::array  -units 8 -pattern centroid                                                ;# array0
     % gastrostim::ring   -type ptap -around mirror0                                                ;# ring0
 
 Each call returns the cell name and writes `CELL.mag`, `CELL.sch` and `CELL.sym`, with the kit's
 device cells that it places, into the output folder (`gastrostim::output DIR`, else
-`$GASTROSTIM_VIEWS`, else `./build/views`). In batch, `GASTROSTIM_SCRIPT=cells/mirrors.tcl magic
--dnull -noconsole -rcfile RC cells/batch.tcl` runs a script and exits non-zero if it stops with an
-error.
+`$GASTROSTIM_VIEWS`, else `./build/views`). Cells drawn by hand belong in a folder of their own,
+because `make views` empties `build/views`. In batch, `cells/batch.tcl` runs a script and exits non-zero if it stops with
+an error. This line draws the mirror cells into `./my_views`, which must not hold them yet:
+
+    GASTROSTIM_VIEWS=./my_views GASTROSTIM_SCRIPT=cells/mirrors.tcl magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc cells/batch.tcl </dev/null
 
 | call | options (default) | draws |
 |---|---|---|
