@@ -1,0 +1,2 @@
+echo "PASS case:one"
+exit 3

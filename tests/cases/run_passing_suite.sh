@@ -1,0 +1,1 @@
+echo "PASS case:one"

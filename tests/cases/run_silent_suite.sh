@@ -1,0 +1,1 @@
+echo "a line, but no case"
