@@ -19,7 +19,6 @@ die() { echo "mc: $*" >&2; exit 1; }
 [[ "$runs" =~ ^[1-9][0-9]*$ ]] || die "RUNS must be a whole number of at least 1, not '$runs'"
 [[ "$seed" =~ ^[1-9][0-9]*$ ]] || die "SEED must be a whole number of at least 1, not '$seed'"
 [[ "$jobs" =~ ^[1-9][0-9]*$ ]] || die "JOBS must be a whole number of at least 1, not '$jobs'"
-command -v ngspice >/dev/null || die "ngspice is not on PATH"
 
 # BENCH ENTRY
 entry=$(awk -v b="$bench" '
@@ -79,6 +78,7 @@ for ((i = 0; i < ${#files[@]}; i++)); do
   done <<<"$out"
 done
 rows=$(printf '%s' "$rows" | awk '!seen[$0]++')
+command -v ngspice >/dev/null || die "ngspice is not on PATH"
 if [ $check = 1 ]; then
   [ -z "$rows" ] || printf '%s\n' "$rows"
   exit 0

@@ -4,6 +4,9 @@ cd "$(dirname "$0")/../.." || exit 2
 fails=0
 pass() { echo "PASS mc:$1"; }
 fail() { echo "FAIL mc:$1: $2"; fails=$((fails + 1)); }
+for tool in ngspice signoff; do
+    command -v $tool >/dev/null || { echo "FAIL mc:setup: $tool is not on PATH"; exit 1; }
+done
 
 # stats CASE RUNS [ROWS]: the statistics of a values file; sets OUT and STATUS
 stats() {
@@ -116,37 +119,31 @@ rm -f build/views/mc-test-marker
 # SECOND SIMULATION
 # The same 40 seeds through make mc and through signoff's own Monte Carlo give the same sigma,
 # which signoff prints to three digits.
-if ! command -v ngspice >/dev/null; then
-    fail second-simulation "ngspice is not on PATH"
-elif ! command -v signoff >/dev/null; then
-    fail second-simulation "signoff is not on PATH"
+run=$(make -s mc BLOCK=mirrors BENCH=mirror_p_basic RUNS=40 SEED=1 JOBS=2 2>&1)
+status=$?
+ours=$(sed -n 's/^unit_err_pct: runs 40, mean [^,]*, sigma \([^,]*\),.*/\1/p' <<<"$run")
+theirs=$(signoff sim signoff/mirrors.toml mirror_p_basic --corner tt --samples 40 2>&1 \
+         | sed -n 's/.*unit_err_pct=[^(]*(sigma \([^)]*\)).*/\1/p' | head -1)
+if [ $status != 0 ]; then
+    fail second-simulation "make mc exit $status: $(grep -m3 '^mc: ' <<<"$run" | tr '\n' ' ')"
+elif [ -n "$ours" ] && [ -n "$theirs" ] && awk -v a="$ours" -v b="$theirs" 'BEGIN { d = a - b; if (d < 0) d = -d; exit !(d <= 2e-3 * b) }'; then
+    pass second-simulation
 else
-    run=$(make -s mc BLOCK=mirrors BENCH=mirror_p_basic RUNS=40 SEED=1 JOBS=2 2>&1)
-    status=$?
-    ours=$(sed -n 's/^unit_err_pct: runs 40, mean [^,]*, sigma \([^,]*\),.*/\1/p' <<<"$run")
-    theirs=$(signoff sim signoff/mirrors.toml mirror_p_basic --corner tt --samples 40 2>&1 \
-             | sed -n 's/.*unit_err_pct=[^(]*(sigma \([^)]*\)).*/\1/p' | head -1)
-    if [ $status != 0 ]; then
-        fail second-simulation "make mc exit $status: $(grep -m3 '^mc: ' <<<"$run" | tr '\n' ' ')"
-    elif [ -n "$ours" ] && [ -n "$theirs" ] && awk -v a="$ours" -v b="$theirs" 'BEGIN { d = a - b; if (d < 0) d = -d; exit !(d <= 2e-3 * b) }'; then
-        pass second-simulation
-    else
-        fail second-simulation "make mc sigma '$ours', signoff sim sigma '$theirs'"
-    fi
-
-    # the same run names rout's worst as its least, under the min row, and no worst of the
-    # error, whose only row bounds its sigma
-    rout=$(grep '^rout_mohm: ' <<<"$run")
-    least=$(sed -n 's/.*, least \([^ ]*\) (seed \([0-9]*\)), greatest.*/\1 (seed \2/p' <<<"$rout")
-    if [ -n "$least" ] && [[ "$rout" == *", worst $least, min 100)" ]]; then pass run-worst-least
-    else fail run-worst-least "'$rout'"; fi
-    error=$(grep '^unit_err_pct: ' <<<"$run")
-    [ -n "$error" ] && [[ "$error" != *worst* ]] && pass run-no-worst || fail run-no-worst "'$error'"
-
-    # the comparator's bench places the bias cell as well, which must be extracted too
-    run=$(make -s mc BLOCK=comparator BENCH=comparator_dc RUNS=2 SEED=1 JOBS=2 2>&1)
-    status=$?
-    if [ $status = 0 ] && grep -q '^trip_v: runs 2, .*, worst .* (seed [12], max 2)$' <<<"$run"; then pass run-two-cells
-    else fail run-two-cells "make mc exit $status: $(grep -m3 -E '^(mc|trip_v): ' <<<"$run" | tr '\n' ' ')"; fi
+    fail second-simulation "make mc sigma '$ours', signoff sim sigma '$theirs'"
 fi
+
+# the same run names rout's worst as its least, under the min row, and no worst of the
+# error, whose only row bounds its sigma
+rout=$(grep '^rout_mohm: ' <<<"$run")
+least=$(sed -n 's/.*, least \([^ ]*\) (seed \([0-9]*\)), greatest.*/\1 (seed \2/p' <<<"$rout")
+if [ -n "$least" ] && [[ "$rout" == *", worst $least, min 100)" ]]; then pass run-worst-least
+else fail run-worst-least "'$rout'"; fi
+error=$(grep '^unit_err_pct: ' <<<"$run")
+[ -n "$error" ] && [[ "$error" != *worst* ]] && pass run-no-worst || fail run-no-worst "'$error'"
+
+# the comparator's bench places the bias cell as well, which must be extracted too
+run=$(make -s mc BLOCK=comparator BENCH=comparator_dc RUNS=2 SEED=1 JOBS=2 2>&1)
+status=$?
+if [ $status = 0 ] && grep -q '^trip_v: runs 2, .*, worst .* (seed [12], max 2)$' <<<"$run"; then pass run-two-cells
+else fail run-two-cells "make mc exit $status: $(grep -m3 -E '^(mc|trip_v): ' <<<"$run" | tr '\n' ' ')"; fi
 [ $fails = 0 ]
