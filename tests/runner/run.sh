@@ -46,7 +46,7 @@ EOT
 
 # MISSING TOOL
 # A PATH of every tool but ngspice: ngspice is named in exactly one line, the suites that need
-# it do not run, and the others do.
+# it (alone or with other tools) do not run, and the others do.
 mkdir -p "$work/bin"
 IFS=: read -ra dirs <<<"$PATH"
 for dir in "${dirs[@]}"; do
@@ -55,8 +55,8 @@ for dir in "${dirs[@]}"; do
         [ "$name" != ngspice ] && [ -x "$tool" ] && [ ! -e "$work/bin/$name" ] && ln -s "$tool" "$work/bin/$name"
     done
 done
-runner "$work/bin" tests/bench/run.sh tests/study/hand.sh tests/cases/run_passing_suite.sh
-want="FAIL tools: ngspice is not on PATH, so tests/bench/run.sh tests/study/hand.sh did not run"
+runner "$work/bin" tests/bench/run.sh tests/bench/ladder.sh tests/mc/run.sh tests/cases/run_passing_suite.sh
+want="FAIL tools: ngspice is not on PATH, so tests/bench/run.sh tests/bench/ladder.sh tests/mc/run.sh did not run"
 if [ $STATUS = 0 ]; then fail missing-tool "exit 0: $(tr '\n' '|' <<<"$OUT")"
 elif [ "$(count ngspice)" != 1 ] || [ "$(grep ngspice <<<"$OUT")" != "$want" ]; then
     fail missing-tool "ngspice in $(count ngspice) lines: $(grep ngspice <<<"$OUT" | tr '\n' '|')"
