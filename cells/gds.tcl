@@ -54,7 +54,7 @@ proc config_cells {config} {
 
 set config $::env(GASTROSTIM_CONFIG)
 set views $::env(GASTROSTIM_VIEWS)
-set gds $::env(GASTROSTIM_GDS)
+set folder $::env(GASTROSTIM_GDS)
 set cells [config_cells $config]
 foreach cell $cells {
     if {![file exists [file join $views $cell.mag]]} {gds_stop "$cell of $config is not drawn in $views"}
@@ -64,7 +64,7 @@ foreach cell $cells {
 # A cell that load cannot find comes up empty, so every cell was checked above.
 addpath $views
 foreach cell $cells {
-    set path [file join $gds $cell.gds]
+    set path [file join $folder $cell.gds]
     file delete $path
     load $cell
     select top cell

@@ -1,7 +1,7 @@
 #!/usr/bin/awk -f
 # input lines: SEED NAME = VALUE, or FAILED SEED
 # rows file (-v rows=FILE): NAME min|max BOUND, one line for each row that bounds a figure
-function number(text) { return text ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ }
+function number(text) { return text ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/ }
 
 # ROWS
 # The worst sample is the least under a min row, the greatest under a max row, and the one

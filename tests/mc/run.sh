@@ -52,7 +52,7 @@ line=$(grep '^free: ' <<<"$OUT")
 [ -n "$line" ] && [[ "$line" != *worst* ]] && pass no-row-no-worst || fail no-row-no-worst "'$line'"
 
 # BAD INPUT FAILS
-for c in mc_failed_run mc_garbled mc_missing_figure mc_empty; do
+for c in mc_failed_run mc_garbled mc_garbled_number mc_missing_figure mc_empty; do
     stats $c 2
     name=${c#mc_}; [ $STATUS != 0 ] && pass "${name//_/-}" || fail "${name//_/-}" "exit 0 on bad input: '$OUT'"
 done
