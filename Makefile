@@ -6,6 +6,8 @@ BENCH ?=
 CORNER ?= tt
 RUNS ?=
 SEED ?= 1
+JOBS ?=
+CONFIG := signoff/$(BLOCK).toml
 BUILD := build
 VIEWS := $(BUILD)/views
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -33,22 +35,27 @@ views:
 	done
 	@echo "views: $$(ls $(VIEWS)/*.mag | wc -l) cells in $(VIEWS)"
 
-gds: views
-	mkdir -p $(BUILD)/gds
-	GASTROSTIM_VIEWS=$(VIEWS) GASTROSTIM_GDS=$(BUILD)/gds GASTROSTIM_BLOCK=$(BLOCK) GASTROSTIM_SCRIPT=cells/gds.tcl \
-	  $(MAGIC) cells/batch.tcl </dev/null >$(BUILD)/gds/$(BLOCK).log 2>&1 || { cat $(BUILD)/gds/$(BLOCK).log; exit 1; }
+# gds and mc read their arguments before they rebuild the views, so the views are made from the
+# recipe rather than named as a prerequisite.
+gds:
+	@test -f $(CONFIG) || { echo "gds: no configuration $(CONFIG) for BLOCK=$(BLOCK)"; exit 1; }
+	@$(MAKE) --no-print-directory views
+	@mkdir -p $(BUILD)/gds
+	@GASTROSTIM_VIEWS=$(VIEWS) GASTROSTIM_GDS=$(BUILD)/gds GASTROSTIM_CONFIG=$(CONFIG) GASTROSTIM_SCRIPT=cells/gds.tcl \
+	  $(MAGIC) cells/batch.tcl </dev/null >$(BUILD)/gds/$(BLOCK).log
+	@echo "gds: $$(grep -c '^gds: wrote ' $(BUILD)/gds/$(BLOCK).log) cells of $(CONFIG) in $(BUILD)/gds"
 
 signoff: views
-	signoff run signoff/$(BLOCK).toml
+	signoff run $(CONFIG)
 
 sim: views
 	@test -n "$(BENCH)" || { echo "sim: name the bench, BENCH=..."; exit 1; }
-	signoff sim signoff/$(BLOCK).toml $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-mc: views
-	@test -n "$(BENCH)" || { echo "mc: name the bench, BENCH=..."; exit 1; }
-	@test -n "$(RUNS)" || { echo "mc: give the number of samples, RUNS=..."; exit 1; }
-	bash tools/mc.sh signoff/$(BLOCK).toml $(BENCH) $(RUNS) $(SEED)
+mc:
+	@bash tools/mc.sh --check "$(CONFIG)" "$(BENCH)" "$(RUNS)" "$(SEED)" "$(JOBS)" >/dev/null
+	@$(MAKE) --no-print-directory views
+	bash tools/mc.sh "$(CONFIG)" "$(BENCH)" "$(RUNS)" "$(SEED)" "$(JOBS)"
 
 test:
 	bash tests/run
