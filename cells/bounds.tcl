@@ -20,3 +20,9 @@ gastrostim::ring -type ntap -around bounds_p_greatest_core -name bounds_p_greate
 set least [gastrostim::ring::least gastrostim::ring ptap bounds_n_least_core [dict get $gastrostim::desc(bounds_n_least_core) box]]
 gastrostim::ring -type ptap -around bounds_n_least_core -space [lindex $least 0] -name bounds_n_space
 gastrostim::ring -type ntap -around bounds_p_least_core -space $gastrostim::um -name bounds_p_space
+
+# longest cascode stacks whose units a ring at 0.43 um still ties
+gastrostim::mirror -style cascode -dev sg13_hv_nmos -w 3 -l 10 -ratio {1 1 2 4} -dummies 1 -bias 52 -name bounds_n_stack_core
+gastrostim::ring -type ptap -around bounds_n_stack_core -space 0.43 -name bounds_n_stack
+gastrostim::mirror -style cascode -dev sg13_hv_pmos -w 3 -l 10 -ratio {1 1 2 4} -dummies 1 -bias 28 -name bounds_p_stack_core
+gastrostim::ring -type ntap -around bounds_p_stack_core -space 0.43 -name bounds_p_stack

@@ -72,7 +72,7 @@ an error. This line draws the mirror cells into `./my_views`, which must not hol
 |---|---|---|
 | `gastrostim::mirror` | `-style cascode`, `-dev sg13_hv_nmos`, `-w 3 -l 10`, `-wc -lc` (W and L), `-ratio {1 1 2 4}`, `-dummies 1`, `-pattern centroid`, `-bias 6` (cascode only), `-name`, `-replace` | a ratioed mirror on one array. The first ratio entry is the diode branch, the others are outputs, in units. `basic`: one row of units, gates on `iin`. `cascode`: a wide-swing cascode, cascode units WC x LC over the units, a bias stack of K units in series from `ibias` to the rail. `wilson`: the improved Wilson, upper devices WC x LC over the units, the diode branch's upper device on `iin`, output 1 the Wilson's own output, every further output under an upper device on `iin`. Ports: the rail (`vss` or `vdd`), `iin`, `ibias` (cascode only), `out1` ... `outN`. |
 | `gastrostim::array` | `-units N`, `-groups {n0 n1 ...}` (one group), `-pattern centroid`, `-dummies 1`, `-dev`, `-w -l`, `-name`, `-replace` | N units in one row, group k with its gates on `g<k>` and drains on `d<k>`, sources on the rail |
-| `gastrostim::ring` | `-type ptap\|ntap`, `-around CELL`, `-net` (vss or vdd), `-space 1.5`, `-name`, `-replace` | a new cell holding CELL and a closed tap ring, CELL's ports in place, the ring strapped to the port of its net |
+| `gastrostim::ring` | `-type ptap\|ntap`, `-around CELL`, `-net` (the body net of the devices inside), `-space 1.5`, `-name`, `-replace` | a new cell holding CELL and a closed tap ring, CELL's ports in place, the ring strapped to the port of its net |
 | `gastrostim::comparator` | `-wf -lf` (1, 1), `-wl -ll` (8.8, 10), `-wp1 -lp1` (0.44, 1), `-wn1 -ln1` (0.44, 10), `-wp2 -lp2` and `-wn2 -ln2` (0.44, 0.64), `-name`, `-replace` | the converter's comparator: the follower (WF x LF) from `vdd` to `nk` with its gate on `vclamp`, the first inverter on `nk` (a p switch WP1 x LP1 under the limiter WL x LL gated by `vlim`, over a stack of two n devices WN1 x LN1) and the output inverter (WP2 x LP2, WN2 x LN2) to `dk`. Ports: `vdd vss vclamp vlim nk dk`. |
 | `gastrostim::comparator -bias` | `-wl -ll`, `-wp1 -lp1`, `-wn1 -ln1` as above, `-ws -ls` (0.44, 10), `-wr -lr` (10, 1), `-replicas 30`, `-name`, `-replace` | the comparator's bias cell: the limiter's diode and its copy over a copy of the switch and of the n stack (the trip replica), and a source pair WS x LS gated by `vlim` feeding REPLICAS follower replicas WR x LR in one row from `vclamp`. Ports: `vdd vss vlim vclamp`. |
 | `gastrostim::array::offsets CELL` | | each group's centroid offset from the array's centre, in pitches |
@@ -107,6 +107,12 @@ Rules that a call keeps:
   area, L at least 0.64 um for the Metal2 space beside the gate stub).
 - A ptap ring goes around nmos units and an ntap ring around pmos units. Every device inside must
   lie within the kit's latch-up distance of the ring (20 um), because the ring is the only tie.
+- A cell that no ring could tie is refused before it is drawn: one with a device past the
+  latch-up distance from a ring at 0.43 um, the least space that every cell of one device type
+  can take (0.62 um around a cell of n and p rows, and only its n devices count). Every node of a
+  cascode's bias stack takes a track, so a long stack pushes the units away from the edge; the
+  refusal then names the longest stack that fits (52 units at 3/10 nmos, 28 at 3/10 pmos, ratio
+  {1 1 2 4}).
 - The ring's net is the body net of the devices that it ties, read from the cell's description
   or, for a cell read from the output folder, from its saved schematic. That net must be a
   Metal3 port of the cell, where the ring's strap lands. A `-net` that names another net is
@@ -141,4 +147,5 @@ body. The ring call refuses a space below the rules' least, a net other than the
 kit's names, each of which breaks one of the checks. The cells of `cells/mirrors.tcl` and
 `cells/bounds.tcl` are held to both checks in the mirrors' sign-off, and the comparator cells in
 their own. The bound cells include rings at the least space around the least nmos and pmos
-units (`bounds_n_space` at 0.25 um, `bounds_p_space` at one grid step, 0.005 um).
+units (`bounds_n_space` at 0.25 um, `bounds_p_space` at one grid step, 0.005 um), and the longest
+cascode stacks at 0.43 um (`bounds_n_stack` with 52 units, `bounds_p_stack` with 28).
