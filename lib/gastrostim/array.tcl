@@ -200,7 +200,7 @@ proc gastrostim::array::place {cmd o} {
                   groups $groups pattern $pattern row $row dummies $dummies \
                   offsets [centroids $row [llength $groups]] \
                   rows [list [dict create gate bottom slots $slots]] \
-                  stack {c0 0} channels [dict create c0 $tracks] ports $tracks]
+                  stack {c0 0} channels [dict create c0 $tracks] ports $tracks count [list units $units]]
     report $cmd $desc $groups
     return [finish $cmd $desc $replace]
 }
@@ -223,11 +223,28 @@ proc gastrostim::array::finish {cmd desc {replace 0}} {
     set anew [expr {$replace && [gastrostim::taken $name] ne ""}]
     draw desc
     tieable $cmd $desc
+    if {[dict exists $desc count]} {fits $desc}
     gastrostim::schematic::write $desc
     set ::gastrostim::desc($name) $desc
     gastrostim::write [concat [dict get $desc kitcells] [list $name]]
     if {$anew} {gastrostim::replaced $cmd $name}
     return $name
+}
+
+# ring within one GDS square
+# A cell whose bottom row holds a counted option's devices (-units, -replicas) must leave room
+# for its ring at the default space within one square of Magic's GDS writer.
+proc gastrostim::array::fits {desc} {
+    set cmd gastrostim::[dict get $desc kind]
+    lassign [dict get $desc count] option count
+    lassign [dict get $desc box] x1 - x2 -
+    set type [expr {[dict get $desc dev] eq "sg13_hv_pmos" && ![mixed $desc] ? "ntap" : "ptap"}]
+    set space $gastrostim::ring::space
+    set width [expr {$x2 - $x1 + 2 * [gastrostim::ring::margin $type $space]}]
+    set step [gastrostim::gds::step $cmd]
+    if {$width <= $step + 1e-6} return
+    set most [expr {$count - int(ceil(($width - $step) / [dict get $desc rowpitch] - 1e-9))}]
+    gastrostim::fail $cmd "-$option $count is above $most, the most whose $type ring at -space $space fits the [format %.1f $step] um square in which Magic's GDS writer draws ThickGateOx (TGO.e, TGO.f)"
 }
 
 # device names, bottom row first
@@ -275,6 +292,7 @@ proc gastrostim::array::draw {varname} {
     ports desc frame
     select clear
     dict set desc box [outline $desc frame]
+    dict set desc rowpitch $frame(px,0)
 }
 
 # device cells, pitches and heights

@@ -135,5 +135,5 @@ proc gastrostim::comparator::bias_desc {o} {
     return [dict create name $name kind comparator dev $n body vss \
                 about "comparator bias: limiter copies 2 x W=${wl}u L=${ll}u, switch copy W=${wp1}u L=${lp1}u, n stack copy 2 x W=${wn1}u L=${ln1}u, replica source pair 2 x W=${ws}u L=${ls}u, follower replica $replicas x W=${wr}u L=${lr}u" \
                 columns row rows $rows stack {c0 0 c1 1 c2 2 c3 t0 3 4 c4} channels $channels \
-                taps {t0 vdd} ports {vdd vss vlim vclamp}]
+                taps {t0 vdd} ports {vdd vss vlim vclamp} count [list replicas $replicas]]
 }

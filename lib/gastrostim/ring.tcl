@@ -2,6 +2,7 @@ namespace eval gastrostim::ring {
     variable diff 0.36      ;# tap diffusion width
     variable cont 0.16      ;# contact strip width, the kit's contact size
     variable m1 0.26        ;# Metal1 width over the contacts
+    variable space 1.5      ;# default space from the cell inside
     variable well 1.0       ;# n-well past an ntap ring
     variable drop 0.5       ;# strap's Metal2 from its Via2 down to its Via1
     variable deck {}        ;# the kit's rule values, once read
@@ -36,7 +37,8 @@ namespace eval gastrostim::ring {
 # THE RING CALL
 
 proc gastrostim::ring::defaults {} {
-    return {type "" around "" net "" space 1.5 name ""}
+    variable space
+    return [list type "" around "" net "" space $space name ""]
 }
 
 proc gastrostim::ring::check {cmd varname} {
@@ -66,6 +68,7 @@ proc gastrostim::ring::check {cmd varname} {
     if {$type eq "ptap"} {wells $cmd $around $devices}
     clearance $cmd $type $around [dict get $inner box] $space
     latchup $cmd $type $around $devices [dict get $inner box] $space
+    fits $cmd $type $around [dict get $inner box] $space
     dict set o net [tie $cmd $type $around $inner $net]
     dict set o name [gastrostim::newname $cmd ring $name $replace]
 }
@@ -462,6 +465,27 @@ proc gastrostim::ring::pins {cmd cell} {
     if {![file readable $path]} {gastrostim::fail $cmd "no symbol $cell.sym in $dir"}
     set f [open $path]; set text [read $f]; close $f
     return [lmap {- pin} [regexp -all -line -inline {^B 5 .*\{name=(\S+) dir=} $text] {set pin}]
+}
+
+# SIZE
+
+# reach past the inner box
+proc gastrostim::ring::margin {type space} {
+    variable diff
+    variable well
+    return [expr {$space + $diff + ($type eq "ntap" ? $well : 0)}]
+}
+
+# The ring's cell must fit one square of Magic's GDS writer (gastrostim::gds::step).
+proc gastrostim::ring::fits {cmd type around box space} {
+    lassign $box x1 y1 x2 y2
+    set step [gastrostim::gds::step $cmd]
+    set grow [expr {2 * [margin $type $space]}]
+    foreach {side size} [list wide [expr {$x2 - $x1 + $grow}] high [expr {$y2 - $y1 + $grow}]] {
+        if {$size > $step + 1e-6} {
+            gastrostim::fail $cmd "a ring around $around at -space $space would be [format %.3f $size] um $side, past the [format %.1f $step] um square in which Magic's GDS writer draws ThickGateOx (TGO.e, TGO.f)"
+        }
+    }
 }
 
 # DRAWING

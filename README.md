@@ -124,6 +124,12 @@ Rules that a call keeps:
   NW.f1). It is worked out from how deep each layer lies inside the cell's box. Around nmos
   units this gives 0.25 um (pSD.j1), and around a comparator cell 0.62 um (NW.f1). No rule holds
   an ntap ring off pmos units, which lie 0.6 um inside their n-well, so any space above 0 will do.
+- A ringed cell is at most 912.1 um on a side. Magic's GDS writer joins a cell's layers to its
+  subcells' in squares of that size (20 times its halo, 2 x 22.8 um of seal-ring grow plus 5 nm,
+  read from the kit's tech file), and past one square the ThickGateOx rule's grow-min leaves
+  slivers inside the ring (TGO.e, TGO.f). The ring call refuses a larger ring, and `-units` and
+  `-replicas` are refused past the most whose ring at the default `-space` fits: 77 nmos or 76
+  pmos units of 3 x 10 um, 362 follower replicas of 10 x 1 um.
 - A name already drawn, in the session or in the output folder, is refused unless the call gives
   `-replace`. A replaced cell names the cells that hold it, which must be drawn again, and kit
   device cells that nothing places any more are removed from the output folder.
