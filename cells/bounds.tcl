@@ -26,3 +26,9 @@ gastrostim::mirror -style cascode -dev sg13_hv_nmos -w 3 -l 10 -ratio {1 1 2 4} 
 gastrostim::ring -type ptap -around bounds_n_stack_core -space 0.43 -name bounds_n_stack
 gastrostim::mirror -style cascode -dev sg13_hv_pmos -w 3 -l 10 -ratio {1 1 2 4} -dummies 1 -bias 28 -name bounds_p_stack_core
 gastrostim::ring -type ntap -around bounds_p_stack_core -space 0.43 -name bounds_p_stack
+
+# widest rows whose ring fits one square of Magic's GDS writer
+gastrostim::array -units 77 -dev sg13_hv_nmos -w 3 -l 10 -name bounds_n_wide_core
+gastrostim::ring -type ptap -around bounds_n_wide_core -name bounds_n_wide
+gastrostim::comparator -bias -replicas 362 -name bounds_bias_wide_core
+gastrostim::ring -type ptap -around bounds_bias_wide_core -name bounds_bias_wide

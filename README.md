@@ -42,7 +42,7 @@ Other targets:
 | `lib/gastrostim/` | the Tcl package: `array`, `mirror -style basic\|cascode\|wilson`, `comparator ?-bias?`, `ring`. `adc8` stops with "not written yet" |
 | `cells/mirrors.tcl` | the six mirror cells `mirror_{n,p}_{basic,cascode,wilson}` (ratio {1 1 2 4}, one dummy, ringed) |
 | `cells/comparator.tcl` | the converter's comparator `comparator` and its bias cell `comparator_bias`, ringed |
-| `cells/bounds.tcl` | cells at the least and greatest unit sizes the library draws, held to DRC and LVS in the mirrors' sign-off |
+| `cells/bounds.tcl` | cells at the bounds of the library's calls (least and greatest units, least ring space, longest bias stack, widest rows), held to DRC and LVS in the mirrors' sign-off |
 | `benches/` | the sign-off decks of the mirror and comparator cells with their measurement control files in `benches/measure/`, the whole-ladder ramp bench and the study decks (`benches/README.md`) |
 | `signoff/mirrors.toml` | the sign-off of the mirror and bound cells against `signoff/mirrors.limits.toml`, with our own IREF step rows of the two Wilson cells |
 | `signoff/comparator.toml` | the sign-off of the two comparator cells against rows of our own (`doc/cells/comparator.md`) |
@@ -154,4 +154,6 @@ kit's names, each of which breaks one of the checks. The cells of `cells/mirrors
 `cells/bounds.tcl` are held to both checks in the mirrors' sign-off, and the comparator cells in
 their own. The bound cells include rings at the least space around the least nmos and pmos
 units (`bounds_n_space` at 0.25 um, `bounds_p_space` at one grid step, 0.005 um), and the longest
-cascode stacks at 0.43 um (`bounds_n_stack` with 52 units, `bounds_p_stack` with 28).
+cascode stacks at 0.43 um (`bounds_n_stack` with 52 units, `bounds_p_stack` with 28), and the widest
+rows whose ring fits the GDS writer's square (`bounds_n_wide` with 77 units, `bounds_bias_wide`
+with 362 follower replicas).
