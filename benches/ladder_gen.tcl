@@ -1,7 +1,6 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/ladder_gen.tcl ?-views DIR? ?-out DIR? ?-wiring FILE? ?-size KEY=VALUE ...?
-# from the project's root; writes ladder_{ramp,step,window}_{basic,cascode,wilson}.sp into -out
 
+set level_count 8
 set opts [dict create views build/views out benches wiring benches/study/ladder_wiring.txt]
 
 # SIZES
@@ -18,6 +17,9 @@ set defaults $sizes
 
 proc usage {text} {
     puts stderr "ladder_gen: $text"
+    puts stderr "usage: tclsh benches/ladder_gen.tcl ?-views DIR? ?-out DIR? ?-wiring FILE? ?-size KEY=VALUE ...?"
+    puts stderr "Run from the project's root. Writes ladder_{ramp,step,window}_{basic,cascode,wilson}.sp into"
+    puts stderr "the -out folder (default benches)."
     exit 1
 }
 
@@ -66,8 +68,9 @@ foreach line [split $wiring_text \n] {
         row   {set row [lindex $line 2]}
     }
 }
-if {[llength $caps] == 0 || [dict size $routes] != 16 || [dict size $locals] != 8 || $row eq "" || $cmp_nk eq ""} {
-    usage "$wiring lacks caps, 16 routes, 8 local wires, the row or the comparator's nk line"
+if {[llength $caps] == 0 || [dict size $routes] != 2 * $level_count || [dict size $locals] != $level_count
+        || $row eq "" || $cmp_nk eq ""} {
+    usage "$wiring lacks caps, [expr {2 * $level_count}] routes, $level_count local wires, the row or the comparator's nk line"
 }
 
 # NETLIST PIECES
@@ -75,6 +78,18 @@ if {[llength $caps] == 0 || [dict size $routes] != 16 || [dict size $locals] != 
 proc nmos {name d g s w l} {return "$name $d $g $s 0 sg13_hv_nmos w=${w}u l=${l}u ng=1 m=1"}
 proc pmos {name d g s w l} {return "$name $d $g $s vdd sg13_hv_pmos w=${w}u l=${l}u ng=1 m=1"}
 proc size {key} {return [dict get $::sizes $key]}
+
+# COUNT devices of SIZE (W/L) in series from DRAIN to RAIL, gates on GATE, inner nets MID1 ...
+proc stack {name drain gate rail kind mid size count} {
+    lassign $size w l
+    set out {}
+    for {set j 1} {$j <= $count} {incr j} {
+        set d [expr {$j == 1 ? $drain : "$mid[expr {$j - 1}]"}]
+        set s [expr {$j == $count ? $rail : "$mid$j"}]
+        lappend out [$kind $name$j $d $gate $s $w $l]
+    }
+    return $out
+}
 
 # one unit output of the reference on p, cascoded on LINE unless LINE is ""
 proc unit_out {name drain line} {
@@ -137,7 +152,7 @@ proc bias {style} {
     lappend out [pmos XMpb pb pb vdd $wp $lp]
     if {[size keep]} {
         lappend out "* keep-alive current into the input pin from the p bias diode, taken off again at each node"
-        lappend out {*}[stack XMka inp pb vdd pmos ka]
+        lappend out {*}[stack XMka inp pb vdd pmos ka [size keep_dev] [size keep_series]]
     }
     if {$style eq "basic"} {return $out}
     if {$style eq "cascode"} {
@@ -145,33 +160,10 @@ proc bias {style} {
     }
     lappend out "* input n cascode line: [size nstack] units in series"
     lappend out [pmos XMpb2 vbn pb vdd $wp $lp]
-    set n [size nstack]
-    for {set j 1} {$j <= $n} {incr j} {
-        set d [expr {$j == 1 ? "vbn" : "bn[expr {$j - 1}]"}]
-        set s [expr {$j == $n ? "0" : "bn$j"}]
-        lappend out [nmos XMbn$j $d vbn $s $w $l]
-    }
+    lappend out {*}[stack XMbn vbn vbn 0 nmos bn [list $w $l] [size nstack]]
     lappend out "* input p cascode line: [size pstack] p units in series, sunk by a unit output"
     lappend out {*}[unit_out ub2 vbp $line]
-    set n [size pstack]
-    for {set j 1} {$j <= $n} {incr j} {
-        set d [expr {$j == 1 ? "vbp" : "bp[expr {$j - 1}]"}]
-        set s [expr {$j == $n ? "vdd" : "bp$j"}]
-        lappend out [pmos XMbp$j $d vbp $s $wp $lp]
-    }
-    return $out
-}
-
-# [size keep_series] devices of [size keep_dev] in series from DRAIN to RAIL, gates on GATE
-proc stack {name drain gate rail kind mid} {
-    lassign [size keep_dev] w l
-    set n [size keep_series]
-    set out {}
-    for {set j 1} {$j <= $n} {incr j} {
-        set d [expr {$j == 1 ? $drain : "$mid[expr {$j - 1}]"}]
-        set s [expr {$j == $n ? $rail : "$mid$j"}]
-        lappend out [$kind $name$j $d $gate $s $w $l]
-    }
+    lappend out {*}[stack XMbp vbp vbp vdd pmos bp [list $wp $lp] [size pstack]]
     return $out
 }
 
@@ -206,7 +198,7 @@ proc input {style} {
     }
     lappend out "* p diode and the eight copies on one gate line"
     lappend out {*}[pdevice 0 pd $casc]
-    for {set k 1} {$k <= 8} {incr k} {
+    for {set k 1} {$k <= $::level_count} {incr k} {
         lappend out {*}[pdevice $k ncp$k $casc]
     }
     return $out
@@ -217,7 +209,7 @@ proc levels {style} {
     lassign [size casc] wc lc
     set line [casline $style]
     set out {}
-    for {set k 1} {$k <= 8} {incr k} {
+    for {set k 1} {$k <= $::level_count} {incr k} {
         lappend out "* level $k"
         set units [expr {$line eq "" ? "nsk$k" : "s$k"}]
         for {set j 1} {$j <= $k} {incr j} {
@@ -229,7 +221,7 @@ proc levels {style} {
             }
         }
         if {[size keep]} {
-            lappend out {*}[stack XMkk${k}_ n$k p 0 nmos kk${k}_]
+            lappend out {*}[stack XMkk${k}_ n$k p 0 nmos kk${k}_ [size keep_dev] [size keep_series]]
         }
         lappend out "vms$k n$k nsk$k 0"
         lappend out "vmc$k ncp$k n$k 0"
@@ -243,7 +235,7 @@ proc mapnet {style cell net} {
     if {$net in {0 vss sub}} {return 0}
     if {$net eq "vdd"} {return vdd}
     if {$net eq "iin"} {return [expr {$cell eq "ladder_n_array" ? "p" : "pd"}]}
-    if {[regexp {^out([1-8])$} $net -> k]} {
+    if {[regexp {^out([1-9][0-9]*)$} $net -> k] && $k <= $::level_count} {
         if {$style eq "basic"} {return n$k}
         return [expr {$cell eq "ladder_n_array" ? "s$k" : "pp$k"}]
     }
@@ -251,7 +243,7 @@ proc mapnet {style cell net} {
 }
 
 proc wires {style} {
-    global caps routes locals row wiring wiring_head cmp_nk
+    global caps routes locals row wiring wiring_head cmp_nk level_count
     set out {}
     lappend out "* WIRING"
     lappend out "* From $wiring, $wiring_head."
@@ -268,14 +260,14 @@ proc wires {style} {
     set far [expr {$style eq "basic" ? "the comparator nodes" : "the cascode sources"}]
     lappend out "* routes from the arrays to the comparator row, estimated from the drawn sizes at 0.2 fF/um;"
     lappend out "* in this style they land on $far"
-    for {set k 1} {$k <= 8} {incr k} {
+    for {set k 1} {$k <= $level_count} {incr k} {
         set ns [expr {$style eq "basic" ? "n$k" : "s$k"}]
         set ps [expr {$style eq "basic" ? "n$k" : "pp$k"}]
         lappend out "Crn$k $ns 0 [dict get $routes n,$k]f"
         lappend out "Crp$k $ps 0 [dict get $routes p,$k]f"
     }
     lappend out "* each node's wire from its cascodes to the comparator's pin, estimated the same way"
-    for {set k 1} {$k <= 8} {incr k} {
+    for {set k 1} {$k <= $level_count} {incr k} {
         lappend out "Cln$k n$k 0 [dict get $locals $k]f"
     }
     if {$cmp_nk eq "none"} {
@@ -283,7 +275,7 @@ proc wires {style} {
     } else {
         lappend out "* the comparator's own wiring on nk, every capacitor of its extracted netlist on nk taken to"
         lappend out "* ground (signoff extract signoff/comparator.toml comparator)"
-        for {set k 1} {$k <= 8} {incr k} {
+        for {set k 1} {$k <= $level_count} {incr k} {
             lappend out "Ccmp$k n$k 0 ${cmp_nk}f"
         }
     }
@@ -392,7 +384,7 @@ foreach style {basic cascode wilson} {
     lappend lines {*}$net "" "* NODES FORCED"
     lappend lines "* Every comparator node follows vforce, which the control file sweeps."
     lappend lines "vforce force 0 0"
-    for {set k 1} {$k <= 8} {incr k} {lappend lines "Ef$k n$k 0 force 0 1"}
+    for {set k 1} {$k <= $level_count} {incr k} {lappend lines "Ef$k n$k 0 force 0 1"}
     lappend lines "" "* MEASUREMENT"
     lappend lines ".include benches/measure/ladder_window.ctl" "" ".end"
     write [file join $out $deck.sp] $lines
