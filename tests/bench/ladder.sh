@@ -9,7 +9,7 @@ bench_setup ladder
 
 standin=$root/tests/cases/ladder_standin.sp
 need "$standin" benches/measure/ladder_dc.ctl benches/measure/ladder_ramp.ctl benches/measure/ladder_iref.ctl \
-     benches/measure/ladder_step.ctl benches/measure/ladder_window.ctl
+     benches/measure/ladder_step.ctl benches/measure/ladder_window.ctl tests/cases/ladder_wiring/magic.txt
 
 pass() { echo "PASS ladder:$1"; }
 fail() { echo "FAIL ladder:$1: $2"; fails=$((fails + 1)); }
@@ -283,6 +283,8 @@ wiring() {
     local name=$1 dir=$work/$1
     mkdir -p "$dir/x"
     cp tests/cases/ladder_wiring/* "$dir/x/"
+    # The script reads Magic's output as magic.log, which .gitignore hides, so the fixture is magic.txt.
+    mv "$dir/x/magic.txt" "$dir/x/magic.log"
     [ -n "${2:-}" ] && sed -i -e "$2" "$dir/x/${3:-ladder_n_array.ext.spice}"
     LADDER_WIRING_READ=1 LADDER_WIRING_DIR=$dir/x LADDER_WIRING_CMP=$dir/x/comparator.spice \
         bash benches/study/ladder_wiring.sh "$dir/out.txt" > "$dir/log" 2>&1

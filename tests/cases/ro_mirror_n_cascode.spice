@@ -1,3 +1,4 @@
+* stand-in of an extracted mirror_n_cascode, with inner nets of its own and channel ends in both orders
 .subckt mirror_n_cascode vss iin ibias out1 out2 out3
 X0 vss iin na vss sg13_hv_nmos ad=1.02p pd=6.68u as=1.02p ps=6.68u w=3u l=10u pre_layout=0
 X1 iin ibias na vss sg13_hv_nmos ad=1.02p pd=6.68u as=1.02p ps=6.68u w=3u l=10u pre_layout=0
