@@ -65,12 +65,35 @@ error.
 
 | call | options (default) | draws |
 |---|---|---|
-| `gastrostim::mirror` | `-style cascode`, `-dev sg13_hv_nmos`, `-w 3 -l 10`, `-wc -lc` (W and L), `-ratio {1 1 2 4}`, `-dummies 1`, `-pattern centroid`, `-bias 6` (cascode only), `-name`, `-replace` | a ratioed mirror on one array. The first ratio entry is the diode branch, the others are outputs, in units. `basic`: one row of units, gates on `iin`. `cascode`: a wide-swing cascode, cascode units WC x LC over the units, a bias stack of K units in series from `ibias` to the rail. `wilson`: the improved Wilson, upper devices WC x LC over the units, the diode branch's upper device on `iin`, output 1 the Wilson's own output, every further output under an upper device on `iin`. Ports: the rail (`vss` or `vdd`), `iin`, `ibias` (cascode only), `out1` ... `outN`. |
+| `gastrostim::mirror` | see the option table below | a ratioed mirror on one array, in one of the styles below. Ports: the rail (`vss` or `vdd`), `iin`, `ibias` (cascode only), `out1` ... `outN`. |
 | `gastrostim::array` | `-units N`, `-groups {n0 n1 ...}` (one group), `-pattern centroid`, `-dummies 1`, `-dev`, `-w -l`, `-name`, `-replace` | N units in one row, group k with its gates on `g<k>` and drains on `d<k>`, sources on the rail |
 | `gastrostim::ring` | `-type ptap\|ntap`, `-around CELL`, `-net` (vss or vdd), `-space 1.5`, `-name`, `-replace` | a new cell holding CELL and a closed tap ring, CELL's ports in place, the ring strapped to the port of its net |
 | `gastrostim::comparator` | `-wf -lf` (1, 1), `-wl -ll` (8.8, 10), `-wp1 -lp1` (0.44, 1), `-wn1 -ln1` (0.44, 10), `-wp2 -lp2` and `-wn2 -ln2` (0.44, 0.64), `-name`, `-replace` | the converter's comparator: the follower (WF x LF) from `vdd` to `nk` with its gate on `vclamp`, the first inverter on `nk` (a p switch WP1 x LP1 under the limiter WL x LL gated by `vlim`, over a stack of two n devices WN1 x LN1) and the output inverter (WP2 x LP2, WN2 x LN2) to `dk`. Ports: `vdd vss vclamp vlim nk dk`. |
 | `gastrostim::comparator -bias` | `-wl -ll`, `-wp1 -lp1`, `-wn1 -ln1` as above, `-ws -ls` (0.44, 10), `-wr -lr` (10, 1), `-replicas 30`, `-name`, `-replace` | the comparator's bias cell: the limiter's diode and its copy over a copy of the switch and of the n stack (the trip replica), and a source pair WS x LS gated by `vlim` feeding REPLICAS follower replicas WR x LR in one row from `vclamp`. Ports: `vdd vss vlim vclamp`. |
 | `gastrostim::array::offsets CELL` | | each group's centroid offset from the array's centre, in pitches |
+
+Options of `gastrostim::mirror`:
+
+| option | default | meaning |
+|---|---|---|
+| `-style` | `cascode` | `basic`, `cascode` or `wilson` |
+| `-dev` | `sg13_hv_nmos` | the kit device of every unit |
+| `-w -l` | 3, 10 | W and L of a unit, in um |
+| `-wc -lc` | W and L of a unit | W and L of the cascode or upper devices. Not taken by `basic` |
+| `-ratio` | `{1 1 2 4}` | units per branch. The first entry is the diode branch, the others are the outputs |
+| `-dummies` | 1 | dummy columns at each row end, with a dummy row below and above. 0 draws none |
+| `-pattern` | `centroid` | the placement of the groups in the row (see Patterns) |
+| `-bias` | 6 | units in series in the bias stack. `cascode` only |
+| `-name` | `mirror0`, `mirror1` ... | the cell's name |
+| `-replace` | | redraws a cell of that name |
+
+Styles:
+- `basic`: one row of units, gates on `iin`.
+- `cascode`: a wide-swing cascode, cascode units WC x LC over the units, and a bias stack of
+  `-bias` units in series from `ibias` to the rail.
+- `wilson`: the improved Wilson, upper devices WC x LC over the units. The diode branch's upper
+  device is on `iin`, output 1 is the Wilson's own output, and every further output lies under an
+  upper device on `iin`.
 
 The comparator cells hold n rows and p rows. A description row may carry its own device (`dev`)
 and body besides its own W and L, and the comparator's rows each take their own column pitch. A
