@@ -28,8 +28,9 @@ diode, and builds two replicas:
   n stack, diode-connected at node a. Node a sits where the stack carries the limit current,
   which is the trip point.
 - **Follower replica.** Thirty 10/1 n devices, diode-connected from vclamp down to a, fed by
-  two narrow p copies in series on vlim at about 1/40 of the limit current (30.7 nA measured).
-  vclamp is then a plus the follower Vgs at 1.0 nA per 10 µm device.
+  two narrow p copies in series on vlim. Their W/L is 1/40 of the vlim diode's, and they carry
+  30.6 … 30.7 nA over tt, ss and ff, about 1/33 of the 1 µA limit current. vclamp is then a plus
+  the follower Vgs at 1.0 nA per 10 µm device.
 
 So vclamp minus the trip point is the Vgs at which the comparator's 1/1 follower carries a
 fraction of a nA, at every corner. The trip point follows a, and the clamp follows the trip
@@ -70,7 +71,7 @@ point, so the clamp current at the trip (0.30 … 0.40 nA) and the clamp's dista
 | comparator | second inverter | n and p 0.44/0.64 | |
 | comparator_bias | vlim diode | p 8.8/10 | |
 | comparator_bias | trip replica | p 8.8/10, p 0.44/1 diode, 2 × n 0.44/10 diode | node a, the trip point |
-| comparator_bias | follower replica feed | 2 × p 0.44/10 in series on vlim | about 1/40 of the limit current |
+| comparator_bias | follower replica feed | 2 × p 0.44/10 in series on vlim | the replicas' current, 30.7 nA at tt 3.3 V (about 1/33 of the limit current) |
 | comparator_bias | follower replica | 30 × n 10/1, diode-connected | vclamp − a, the follower Vgs at a low current |
 
 We checked the sizes with the hand figures below at ss and ff, 3.0 and 3.3 V.
