@@ -188,73 +188,49 @@ final value after 8 µs, only while the current still crosses it there. With `on
 current does not settle, so only the swing (`imin_late_ua`, `imax_late_ua`) and `period_ns`
 describe it. `clamp_probe.sp` takes under a CPU-minute.
 
-Run them from the project's root after `make views`. `SPICE_USERINIT_DIR` names a folder whose
-`.spiceinit` loads the PSP model on one thread:
+`rerun.sh` runs them from the project's root, after `make views`:
 
-```
-mkdir -p /tmp/spinit && printf 'set num_threads=1\nosdi %s\n' \
-  $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi > /tmp/spinit/.spiceinit
-export SPICE_USERINIT_DIR=/tmp/spinit; set -o pipefail
-for c in tt ss ff; do sed "s/ mos_tt\$/ mos_$c/" benches/study/cascode_bias.sp | ngspice -b \
-  | grep -E '^[a-z0-9_]+ = |^MISS' | sed "s/^/$c /"; done
-for c in ss tt; do sed "s/ mos_tt\$/ mos_$c/" benches/study/mirror_window.sp | ngspice -b \
-  | grep -E '^[a-z0-9_]+ = |^MISS' | sed "s/^/$c /"; done
-sed -e 's/^\.option seed=1$/.option seed=7/' -e 's/^\.param w_unit=2u l_unit=10u$/.param w_unit=3u l_unit=10u/' \
-  benches/study/unit_pair_sigma.sp | ngspice -b
-ngspice -b benches/study/case1_level8_lag.sp
-for c in ss tt ff; do sed "s/ mos_tt\$/ mos_$c/" benches/study/headroom_op.sp | ngspice -b \
-  | grep -E '^[a-z0-9_]+ = |^MISS' | sed "s/^/$c /"; done
-ngspice -b benches/study/input_gate_op.sp
-for c in tt ss ff; do for p in 'cx=1e-18 online=0' 'cx=1e-18 online=1' 'cx=1p online=1'; do
-  sed -e "s/ mos_tt\$/ mos_$c/" -e "s/^\.param cx=1e-18 online=0\$/.param $p/" benches/study/wilson_bias_step.sp \
-  | ngspice -b | grep -E '^[a-z0-9_]+ = |^MISS' | sed "s/^/$c $p: /"; done; done
-ngspice -b benches/study/clamp_probe.sp
-signoff extract signoff/mirrors.toml mirror_n_basic mirror_n_cascode mirror_n_wilson mirror_p_basic mirror_p_cascode mirror_p_wilson
-bash benches/study/ro_estimate_cells.sh build/study/ro_cells.sp
-ngspice -b benches/study/ro_estimate.sp | grep -E '^[a-z0-9_]+ = |^MISS' > build/study/ro_op.txt
-awk -f benches/study/ro_estimate.awk build/study/ro_op.txt
-for c in ss tt; do sed "s/ mos_tt\$/ mos_$c/" benches/study/mirror_window_styles.sp | ngspice -b \
-  | grep -E '^[a-z0-9_]+ = |^MISS' | sed "s/^/$c /"; done
-bash benches/study/ladder_wiring.sh benches/study/ladder_wiring.txt
-tclsh benches/ladder_gen.tcl
-for s in wilson cascode basic; do for c in tt ss ff; do for v in 3.3 3.0; do
-  sed -e "s/ mos_tt\$/ mos_$c/" -e "s/^\.param vdd_v=3.3\$/.param vdd_v=$v/" benches/ladder_ramp_$s.sp | ngspice -b \
-  | grep -E '^[a-z0-9_]+ = |^Error' | sed "s/^/$s $c $v /"; done; done; done
-for s in wilson cascode basic; do for v in 3.0 3.3; do
-  sed -e "s/ mos_tt\$/ mos_ss/" -e "s/^\.param vdd_v=3.3\$/.param vdd_v=$v/" benches/ladder_window_$s.sp | ngspice -b \
-  | grep -E '^[a-z0-9_]+ = |^Error' | sed "s/^/$s ss $v /"; done; done
-for s in wilson cascode basic; do ngspice -b benches/ladder_step_$s.sp | grep -E '^[a-z0-9_]+ = |^Error' | sed "s/^/$s /"; done
-for w in 1 10 14 17 18 19 20 21 22; do for c in tt ss ff; do for v in 3.3 3.0; do
-  sed -e "s/ mos_tt\$/ mos_$c/" -e "s/^\.param vdd_v=3.3\$/.param vdd_v=$v/" -e "s/^\.param cx_w=20u cx_l=20u\$/.param cx_w=${w}u cx_l=${w}u/" \
-    -e '/ladder_dc.ctl/d' -e '/ladder_ramp.ctl/d' benches/ladder_ramp_wilson.sp | ngspice -b \
-  | grep -E '^iref_|^Error' | sed "s/^/cx $w $c $v /"; done; done; done
-for w in 18 19 20 21; do for c in tt ss ff; do
-  sed -e "s/ mos_tt\$/ mos_$c/" -e 's/ cap_typ$/ cap_bcs/' -e "s/^\.param cx_w=20u cx_l=20u\$/.param cx_w=${w}u cx_l=${w}u/" \
-    -e '/ladder_dc.ctl/d' -e '/ladder_ramp.ctl/d' benches/ladder_ramp_wilson.sp | ngspice -b \
-  | grep -E '^iref_|^Error' | sed "s/^/cap_bcs cx $w $c /"; done; done
-for k in 8 2; do
-  sed -e "s|^\.include benches/measure/ladder_iref.ctl\$|.csparam hand_level = $k\n.include benches/study/ladder_hand.ctl|" \
-  benches/ladder_ramp_wilson.sp | ngspice -b | grep -E '^[a-z0-9_]+ = |^Error|^MISS'; done
-tclsh benches/ladder_gen.tcl -out build/study/nokeep -size keep=0 -size cx_w=19 -size cx_l=19
-for s in wilson cascode basic; do for c in tt ss ff; do for v in 3.3 3.0; do
-  sed -e "s/ mos_tt\$/ mos_$c/" -e "s/^\.param vdd_v=3.3\$/.param vdd_v=$v/" build/study/nokeep/ladder_ramp_$s.sp | ngspice -b \
-  | grep -E '^[a-z0-9_]+ = |^Error' | sed "s/^/nokeep $s $c $v /"; done; done; done
-for s in wilson cascode; do
-  sed -e 's/^\.csparam ramp_from_ua = 0$/.csparam ramp_from_ua = 0.5/' -e '/ladder_iref.ctl/d' build/study/nokeep/ladder_ramp_$s.sp \
-  | ngspice -b | grep -E '^[a-z0-9_]+ = |^Error' | sed "s/^/from 0.5 $s /"; done
-mkdir -p build/study/short
-awk '$1 == "route" && $2 == "p" {$4 = "44.6"; $5 = "8.93"} {print}' benches/study/ladder_wiring.txt > build/study/short/wiring.txt
-tclsh benches/ladder_gen.tcl -out build/study/short -wiring build/study/short/wiring.txt
-for c in tt ss ff; do for v in 3.3 3.0; do
-  sed -e "s/ mos_tt\$/ mos_$c/" -e "s/^\.param vdd_v=3.3\$/.param vdd_v=$v/" -e '/ladder_iref.ctl/d' build/study/short/ladder_ramp_basic.sp \
-  | ngspice -b | grep -E '^[a-z0-9_]+ = |^Error' | sed "s/^/short basic $c $v /"; done; done
-```
+    bash benches/rerun.sh all | PART ...
 
-The corner loops replace the `mos_tt` section of the model library line. The seed and the unit
-size of `unit_pair_sigma.sp` are set by replacing its exact `.option seed=1` and `.param w_unit=2u
-l_unit=10u` lines, and the case of `wilson_bias_step.sp` by replacing its exact `.param cx=1e-18
-online=0` line. `doc/cells/mirror_n_cascode.md` gives the loop over seeds and sizes that computes
-the pair σ.
+Each part is one deck or one loop over corners, supplies or cases, and every figure, MISS and
+Error line is printed after the run's corner, supply or case. ngspice reads the PSP model and
+runs on one thread from a `.spiceinit` of the script's own (`set num_threads=1` and `osdi
+$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi`, in the folder that
+`SPICE_USERINIT_DIR` names). A corner is set by a model line of the script's own in place of the
+deck's `cornerMOShv.lib` line (or `cornerCAP.lib` line), and a supply, seed, size or case by a
+`.param`, `.csparam` or `.option` line of its own, which overrides the deck's value. ngspice keeps
+the last `.param` and `.csparam` of a name but the first `.option seed`, so the script puts its
+`.option` lines ahead of the deck and the others after it. A deck that
+lacks the line being replaced or overridden is not run. The script exits with status 1 when a run
+could not be set up, ends with another exit status than expected or prints no figure, and with
+status 2 and its usage on an unknown part.
+
+| part | runs |
+|---|---|
+| `cascode_bias` | `study/cascode_bias.sp` at tt, ss and ff |
+| `mirror_window` | `study/mirror_window.sp` at ss and tt |
+| `unit_pair_sigma` | `study/unit_pair_sigma.sp` with seed 7 and 3/10 units. `doc/cells/mirror_n_cascode.md` gives the loop over seeds and sizes that computes the pair σ |
+| `case1` | `study/case1_level8_lag.sp`, which must end with exit status 1 |
+| `headroom` | `study/headroom_op.sp` at ss, tt and ff |
+| `input_gate` | `study/input_gate_op.sp` |
+| `wilson_step` | `study/wilson_bias_step.sp` at tt, ss and ff with `cx=1e-18 online=0`, `cx=1e-18 online=1` and `cx=1p online=1` |
+| `clamp_probe` | `study/clamp_probe.sp` |
+| `ro_estimate` | `signoff extract` of the six mirror cells, `study/ro_estimate_cells.sh`, `study/ro_estimate.sp` into `build/study/ro_op.txt` and `study/ro_estimate.awk` on it |
+| `window_styles` | `study/mirror_window_styles.sp` at ss and tt |
+| `comparator_hand` | `comparator_hand.sp` at tt 3.3 V and at ss and ff, 3.0 and 3.3 V, with nk at each one's `trip_v` from the comparator's sign-off |
+| `wiring` | `study/ladder_wiring.sh`, which rewrites the committed `study/ladder_wiring.txt` |
+| `ramp` | `ladder_gen.tcl`, which rewrites the nine committed ladder decks, and the ramp decks of the three styles at tt, ss and ff, 3.3 and 3.0 V |
+| `window` | the window decks at ss, 3.0 and 3.3 V |
+| `step` | the step decks at tt, 3.3 V |
+| `cx` | the IREF step of `ladder_ramp_wilson.sp` alone (its DC and ramp includes left out), with x's capacitor 1, 10, 14, 17, 18, 19, 20, 21 and 22 µm square, at tt, ss and ff, 3.3 and 3.0 V |
+| `cx_bcs` | the same at the capacitor corner `cap_bcs`, 18 … 21 µm, tt, ss and ff, 3.3 V |
+| `hand` | `ladder_ramp_wilson.sp` with `study/ladder_hand.ctl` in place of the IREF step, at levels 8 and 2 |
+| `nokeep` | the decks without the keep-alive (`-size keep=0 -size cx_w=19 -size cx_l=19`) written into `build/study/nokeep`, and their ramp runs as in `ramp` |
+| `from_half` | the `wilson` and `cascode` ramps of those decks from 0.5 µA (`ramp_from_ua = 0.5`), tt, 3.3 V, without the IREF step |
+| `short` | `basic` with every input route as short as the shortest (44.6 µm, 8.93 fF), written into `build/study/short`, at tt, ss and ff, 3.3 and 3.0 V, without the IREF step |
+
+A ramp run takes 19 … 44 s, a window run 15 … 31 s and a step run 50 … 87 s (run K of
+`doc/study-ladder-ramp.md`).
 
 ## Ladder decks and their control files
 

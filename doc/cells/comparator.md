@@ -181,7 +181,7 @@ copy of the follower with its drain on a buffered copy of vclamp, and a kit copy
 with its drain at VDD/2 and its gates 1 mV either side of the trip point. It reads the bias
 cell's devices by their numbers, and stops with a `MISS replicas` line unless the cell holds
 30 replicas. We ran it on 2026-12-24 at 05:29:25 UTC at tt 3.3 V and at ss and ff, 3.0 and
-3.3 V (loop under "How to rerun"). The wiring figures come from the `Cw` lines of the
+3.3 V (under "How to rerun"). The wiring figures come from the `Cw` lines of the
 sign-off's extracted `comparator`.
 
 We work tt at 3.3 V in full.
@@ -253,20 +253,17 @@ signoff run signoff/comparator.toml -j 2
 signoff sim signoff/comparator.toml comparator_dc --schematic -j 2 --out build/signoff/comparator.sch_dc
 signoff sim signoff/comparator.toml comparator_delay --schematic -j 2 --out build/signoff/comparator.sch_delay
 bash tests/bench/comparator.sh
-mkdir -p /tmp/spinit && printf 'set num_threads=1\nosdi %s\n' \
-  $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi > /tmp/spinit/.spiceinit
-export SPICE_USERINIT_DIR=/tmp/spinit; set -o pipefail
-for p in "tt 3.3 1.6042" "ss 3.0 1.6624" "ss 3.3 1.6771" "ff 3.0 1.5281" "ff 3.3 1.5284"; do set -- $p
-  sed -e "s/ mos_tt\$/ mos_$1/" -e "s/^\.param vdd=3.3 nk_trip=1.6042\$/.param vdd=$2 nk_trip=$3/" \
-    benches/comparator_hand.sp | ngspice -b 2>&1 | grep -E '^[a-z0-9_]+ = |^MISS|^Error' | sed "s/^/$1 $2 /"; done
+bash benches/rerun.sh comparator_hand
 awk '/^\.subckt comparator /, /^\.ends/' \
   build/signoff/comparator/spec/comparator_delay/tt_vdd_3.3/cells.spice |
   awk '/^Cw/ {for (i = 2; i <= 3; i++) c[$i] += $4} END {for (n in c) printf "%s %.2f fF\n", n, c[n] * 1e15}'
 ```
 
-The loop over the hand deck replaces its exact `.param vdd=3.3 nk_trip=1.6042` line with each
-corner's supply and `trip_v`. `bash tests/bench/comparator.sh` ran at 05:24:03 UTC in the same
-clone and passed 47 cases with its one listed miss.
+`benches/rerun.sh comparator_hand` runs the hand deck at each corner with its supply and
+`trip_v` (`benches/README.md`). The 05:29:25 UTC run set them by editing the deck's lines. The
+script's run on 2026-12-24 at 09:14 UTC printed the same lines as the edited deck at all five
+points, and the figures of the tables above. `bash tests/bench/comparator.sh` ran at 05:24:03 UTC
+in the same clone and passed 47 cases with its one listed miss.
 
 The replica counts of the table under "Sizes" come from this loop. It rewrites
 `cells/comparator.tcl` and `build/views`, so we ran it in a clone, and a fresh `make views` on
