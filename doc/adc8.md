@@ -8,13 +8,12 @@ Iin > k · Iu. The circuit follows the multiplication converter of *Current Mode
 Digital Converters Based on Current Multiplication and Division Technique* (M.Sc. thesis,
 Dokuz Eylül University, 2007), Chapter 3.
 
-adc8 itself is not built yet. There is no library call (`gastrostim::adc8`), cell, schematic or
-layout of it in the repository. Its comparator and comparator bias cells are drawn
-(`doc/cells/comparator.md`), and its whole ladder runs at schematic level in the ramp benches
-`benches/ladder_{ramp,window,step}_<style>.sp`, written by `benches/ladder_gen.tcl`
-(`doc/study-ladder-ramp.md`). What follows is what we have decided, with the study runs and hand
-calculations behind each figure. `benches/study/case1_level8_lag.sp` is an earlier schematic
-study of the ladder.
+adc8 is not built yet. The library call `gastrostim::adc8` exists but stops with "not written
+yet", and there is no cell, schematic or layout of the converter. Its comparator and comparator
+bias cells are drawn (`doc/cells/comparator.md`), and its whole ladder runs at schematic level in
+the ladder decks `benches/ladder_{ramp,window,step}_<style>.sp`, which `benches/ladder_gen.tcl`
+writes. The ladder's results are in full in `doc/study-ladder-ramp.md`, and an earlier study of
+level 8 in `doc/study-case1-cascode-charge.md`.
 
 ## How it works
 
@@ -34,8 +33,8 @@ study of the ladder.
 - **Reference ladder.** IREF enters a diode of unit devices. Level k takes k units of the same
   common-centroid array as its current sink. Every multiple passes through one mirror stage, so
   the error of level k is the mean of k unit errors rather than a sum of chained stage errors.
-  The thesis (section 3.2) builds each multiple from a copy of the level below. We keep that
-  form as `-ladder chain` only for a measured comparison.
+  The thesis (section 3.2) builds each multiple from a copy of the level below. The call will
+  take that form as `-ladder chain`, for a measured comparison only.
 - **Input path.** IIN enters an n diode, and one n output feeds a p diode whose p copies give
   each level its own copy of Iin. The two stages are common to all levels, so their error is a
   gain error, which the trim removes. At its own threshold the level-k copy carries k µA, and
@@ -60,8 +59,8 @@ study of the ladder.
 
 ### Mirror styles
 
-`-style basic | cascode | wilson` sets the reference ladder's mirror, and `wilson` is the
-default.
+The call will take `-style basic | cascode | wilson` for the reference ladder's mirror, with
+`wilson` as the default.
 
 - `cascode` is a wide-swing (low-voltage) cascode with its own bias branch, as in the library's
   `mirror_n_cascode`. The stacked cascode of the thesis (section 3.3, Figure 3.8) leaves no
@@ -70,17 +69,17 @@ default.
   diode. Its diode stack x biases the cascode of every ladder output, and its line p drives
   every unit's gate.
 - The input path is basic in `basic` and a wide-swing cascode in `cascode` and `wilson`. A
-  Wilson stack of two Vsg does not fit under 3.3 V at 9 µA (one 2/10 p device alone needs
-  2.54 V at 8 µA, see Headroom), and the thesis (section 3.4) notes that the improved Wilson
-  cannot serve the multi-output input network either.
+  Wilson stack of two Vsg does not fit under 3.3 V at 9 µA (see Headroom), and the thesis
+  (section 3.4) notes that the improved Wilson cannot serve the multi-output input network
+  either.
 - Cascode units have a size of their own (`gastrostim::mirror -wc WC -lc LC`). A cascode sets
-  no ratio, and a short one carries far less channel charge. The ladder uses W/L = 3/1 under
-  3/10 units, which the whole-ladder ramp bench holds to its budget in `cascode` and `wilson`.
-- The ladder's cascodes stay on the Wilson's x, and x gets a 20 µm × 20 µm MIM capacitor
-  (`cap_cmim`, 400 µm², 0.60 pF) to VSS. With the cascodes elsewhere the Wilson loop oscillates,
-  and without the capacitor it rings (see Speed).
-- `basic` misses the ramp budget at every level, because its nodes carry the unit array's long
-  tracks (see Speed). It stays for comparison.
+  no ratio, and a short one carries far less channel charge. The ladder uses W/L = 3/1 cascodes
+  under 3/10 units (see Speed).
+- The ladder's cascodes stay on the Wilson's x, and x carries a MIM capacitor to VSS. With the
+  cascodes elsewhere the Wilson loop oscillates, and without the capacitor it rings (see Bias
+  lines under Speed).
+- `basic` misses the ramp budget, because its nodes carry the unit array's long tracks (see
+  Speed). It stays for comparison.
 
 ## Ports
 
@@ -93,8 +92,8 @@ default.
 | D1 … D8 | logic output | thermometer code, Dk = 1 when Iin > k · Iu |
 
 There is no other pin and no ideal element inside the block. The limit on V(IIN) leaves room
-for the front end's current source from VDD. The benches print V(IIN), since an ideal source
-would hide a starved input path.
+for the front end's current source from VDD. The benches must print V(IIN), since an ideal
+source would hide a starved input path.
 
 IREF's ± 10 % is the tolerance that the bias block must meet. The bias block states none yet,
 so we assume 10 % until it does. If it states another tolerance, the trim below is worked out
@@ -129,25 +128,24 @@ Code 7 rather than 8 is nominal because 1/(1 − x) lies further from 1 than 1/(
 
 Our first trim had a 2 % step with code 8 nominal. On codes 1 … 14 it gives f = 0.86 … 1.12,
 which allows IREF only −4.4 % … +9.5 %. With IREF 10 % low and the converter 6.4 % low, the
-search ends on code 15 and T8 = 8 × 0.90 × 0.936 × 1.14 = 7.68 µA, −0.32 LSB (review row R4.2
-in `doc/design_review.rst`).
+search ends on code 15 and T8 = 8 × 0.90 × 0.936 × 1.14 = 7.68 µA, −0.32 LSB.
 
 ### Search
 
-Every bench that measures the converter runs the same search first, from one shared control
-file, and prints the chosen code as `trim_code`.
+Every bench that measures the converter will run the same search first, from one shared
+control file, and print the chosen code as `trim_code`.
 
 1. IIN is held at 8 µA, and a 4-step successive approximation runs on TRIM, MSB first. Each
    step sets its bit and keeps it if D8 = 1 (T8 below the input, so the unit current is too
    small). This ends on the largest code c with T8 below 8 µA.
 2. T8 is bisected at code c and at code c + 1, and the code whose T8 is nearer 8 µA is kept.
 
-The search uses `alterparam` and `reset` in one ngspice run, so a Monte Carlo sample keeps its
+The search will use `alterparam` and `reset` in one ngspice run, so a Monte Carlo sample keeps its
 mismatch throughout. At level 8 one step moves T8 by 8 · s · IREF · (1 + δc). That is 0.24 LSB
 at nominal, 0.28 LSB at IREF 1.1 µA with the converter 7.4 % high, and 0.35 LSB if that step is
 also ¼ step long. The residual r is at most half of the real step, so |r| ≤ 0.18 LSB against
 ± 0.25 LSB. A fixed search input (8 µA plus half a nominal step) cannot do this. At IREF
-1.1 µA it can leave r as low as −0.23 LSB (review row R5.3).
+1.1 µA it can leave r as low as −0.23 LSB.
 
 With the trim bits reversed in the circuit, the successive approximation can end only on the
 physical codes 0, 1, 3, 7 and 15, and the next code it tries lies far from them. A Monte Carlo
@@ -173,37 +171,24 @@ its threshold, where it matters, the deficit is small and the node rests near th
 1 nA point. The first inverter trips just above that point, set by a replica that tracks the
 clamp over corners. The drawn comparator trips at 1.53 … 1.68 V, carries 0.30 … 0.40 nA of clamp
 current at its trip and clamps an 8 µA deficit at 1.08 … 1.21 V, over the five corners at 3.0
-and 3.3 V (`doc/cells/comparator.md`, which also gives the bias cell and the sizes). In the
-ladder at level 8 (`wilson`, tt, 3.3 V) the node stands at 1.444 V when the ramp passes T8, its
-DC value at T8 is 1.582 V, and it has reached 1.746 V when D8 crosses, because it keeps rising
-through the inverter's delay (run E of `doc/study-ladder-ramp.md`).
+and 3.3 V (`doc/cells/comparator.md`, which also gives the bias cell and the sizes). The
+follower's own operating points are under Headroom. In the ladder at level 8 (`wilson`, tt,
+3.3 V) the node stands at 1.444 V when the ramp passes T8, its DC value at T8 is 1.582 V, and it
+has reached 1.746 V when D8 crosses, because it keeps rising through the inverter's delay (run E
+of `doc/study-ladder-ramp.md`).
 
-Operating points of a 1/1 `sg13_hv_nmos` follower with its gate at 2.0 V and its drain at
-3.0 V (`benches/study/headroom_op.sp` at ss, tt and ff, ngspice-45, 37 °C, 2026-12-24):
-
-| corner | source at 1 nA | source at 8 µA |
-|---|---|---|
-| ss | 1.24 V | 0.80 V |
-| tt | 1.28 V | 0.85 V |
-| ff | 1.33 V | 0.91 V |
-
-In the clamped ladder probe (see Speed), the nodes rest at 1.06 V (level 1) down to 0.86 V
-(level 8) with no input. In the study's level-8 slice, the cascodes are saturated from
-N8 = 1.04 V, so at the threshold every cascode of the sink is saturated. The probe's inverter
-is still the study's, which trips at 1.76 V, so the node moves about 0.5 V there. `vclamp` is a
-bias line that the tripping levels kick, so the ramp bench prints it with x and p. In the whole
-ladder with the drawn comparator it stands 3.4 … 6.3 mV high at a level's crossing in `cascode`
-and `wilson` (run K of `doc/study-ladder-ramp.md`).
+`vclamp` is a bias line that the tripping levels kick, so the ramp decks print it with x and p.
+In the whole ladder it stands 3.4 … 6.3 mV high at a level's crossing in `cascode` and `wilson`
+(run K of `doc/study-ladder-ramp.md`).
 
 ## Budgets
 
 ### Mismatch
 
 A 1:1 pair of 3/10 n units at 1 µA has σ = 1.20 % over seeds 1 … 400, and a p pair 0.50 %
-(`benches/study/unit_pair_sigma.sp`, 2026-12-24, in `doc/cells/mirror_n_cascode.md`). One
-device's own σ is then σu = 1.20 %/√2 = 0.85 %. After the trim,
-Tk − k = k · (εk − ε8) + (k/8) · r, where εk is the relative error of level k (the mean of k
-units plus its input copy). By hand, with every input copy at σu,
+(`doc/cells/mirror_n_cascode.md`). One device's own σ is then σu = 1.20 %/√2 = 0.85 %. After
+the trim, Tk − k = k · (εk − ε8) + (k/8) · r, where εk is the relative error of level k (the mean
+of k units plus its input copy). By hand, with every input copy at σu,
 
     σ(T7 − 7) ≈ 7 · σu · √(1/7 + 1 + 1/8 + 1) ≈ 0.09 LSB
 
@@ -212,7 +197,7 @@ and the worst of 280 draws (40 samples × 7 levels) is about 3σ + (7/8) · 0.18
 the cheapest place to buy it back, because a copy's σ at k µA counts k times.
 
 - Ladder units have at least 20 µm² of gate and a pair σ of 1.25 % or less. 3/10 (30 µm²) is
-  4 % under that line at 400 seeds, and 2/10 sits on it.
+  4 % under that line, and 2/10 sits on it.
 - Input-path copies are held to the same σ at 8 µA, where it counts eight times.
 - The library's own cells are held to 1.5 % (`signoff/mirrors.limits.toml`).
 
@@ -223,30 +208,36 @@ that window must hold the first inverter's trip point. The window is computed at
 own current (k µA in the sink and in the copy), and the input path at 9 µA. 3.0 V at ss is the
 tightest case.
 
+One-device operating points at VDD = 3.0 V, from `benches/study/headroom_op.sp` (`bash
+benches/rerun.sh headroom`, ngspice-45, 37 °C, 2026-12-24 between 09:10 and 09:15 UTC). The p
+devices are diode-connected, and the 1/1 n follower has its gate at 2.0 V and its drain on VDD:
+
+| corner | p 2/10, Vsg at 8 µA | p 20/2, Vsg at 9 µA | p 3/10, Vsg at 1 µA | follower source at 1 nA | follower source at 8 µA |
+|---|---|---|---|---|---|
+| ss | 2.54 V | 0.94 V | 1.21 V | 1.24 V | 0.80 V |
+| tt | 2.45 V | 0.89 V | 1.15 V | 1.28 V | 0.85 V |
+| ff | 2.36 V | 0.83 V | 1.09 V | 1.33 V | 0.91 V |
+
 - **Ladder side, wide-swing cascode.** The n cascode cell at 1 µA holds its current within
-  0.5 % down to 0.41 V at tt and ss, 3.0 and 3.3 V (`benches/study/mirror_window.sp`,
-  `doc/cells/mirror_n_cascode.md`).
-- **Stacked cascode (thesis Figure 3.8).** By hand from the cells' operating points at ss
-  (unit Vgs 0.90 V, Vsg 1.21 V) and their thresholds at tt (0.64 V and 0.90 V), the n side
-  needs 2Vgs − Vt ≈ 1.16 V and the p side allows up to VDD − (2Vsg − |Vtp|) ≈ 1.48 V at
-  3.0 V. That leaves about 0.3 V at 1 µA, less at the upper levels' currents, and no room for
-  the trip point, so we do not use it.
-- **Input path.** A 2/10 p unit would need Vsg = 2.54 V at 8 µA at ss. A 20/2 p device needs
-  0.94 V at 9 µA (ss, 3.0 V). Both come from one-device operating points
-  (`benches/study/headroom_op.sp` at ss, ngspice-45, 37 °C, 2026-12-24). The input path uses
-  short, wide devices of that kind.
+  0.5 % down to 0.41 V at tt and ss, 3.0 and 3.3 V (`doc/cells/mirror_n_cascode.md`).
+- **Stacked cascode (thesis Figure 3.8).** By hand from the unit Vgs of 0.90 V and Vsg of
+  1.21 V at ss and the thresholds at tt (0.64 V and 0.90 V), the n side needs 2Vgs − Vt ≈
+  1.16 V and the p side allows up to VDD − (2Vsg − |Vtp|) ≈ 1.48 V at 3.0 V. That leaves about
+  0.3 V at 1 µA, less at the upper levels' currents, and no room for the trip point, so we do
+  not use it.
+- **Input path.** A 2/10 p unit would need 2.54 V of Vsg at 8 µA at ss, and a 20/2 p device
+  needs 0.94 V at 9 µA. The input path uses short, wide devices of that kind.
 - **Input compliance.** In a wide-swing cascode V(IIN) is about one Vgs of the input device.
   In the n cascode cell at 1 µA it is 0.85 V (tt) and 0.90 V (ss). At 9 µA it must stay at
-  2.3 V or less, and `dc.vin_max_v` shows it at every corner and sample. In the ramp benches it
-  is 0.80 … 0.91 V at tt, ss and ff, 3.0 and 3.3 V, in every style.
-- **Trip point.** The drawn comparator trips at 1.66 … 1.68 V at ss. In the ramp benches' window
-  decks at ss (each node forced, Iin = k µA) the window runs from 0.32 V (`cascode`) or 0.52 V
-  (`wilson`) up to 2.70 … 2.78 V at 3.0 V, so the trip lies 1.04 V or more inside it. In `basic`
-  the window is 0.98 … 2.41 V, 0.69 V either side at least.
+  2.3 V or less, and `dc.vin_max_v` will show it at every corner and sample. In the ramp decks
+  it is 0.80 … 0.91 V at tt, ss and ff, 3.0 and 3.3 V, in every style (run K).
+- **Trip point.** The drawn comparator trips at 1.66 … 1.68 V at ss. In the window decks at ss
+  (each node forced, Iin = k µA) the window runs from 0.32 V (`cascode`) or 0.52 V (`wilson`) up
+  to 2.70 … 2.78 V at 3.0 V, so the trip lies 1.04 V or more inside it. In `basic` the window is
+  0.98 … 2.41 V, 0.69 V either side at least (run K).
 
 Each style's window is computed by hand and checked by a DC run of the cell before its layout
-is drawn, and the numbers go in the cell's note. The ladder's figures are in
-`doc/study-ladder-ramp.md` (Headroom).
+is drawn, and the numbers go in the cell's note.
 
 ### Supply
 
@@ -259,16 +250,16 @@ By hand at IIN = 8.5 µA, counting every branch as if it were fed from VDD:
 | IREF branch | 1 µA |
 | cascode, Wilson and clamp bias | 10 µA or less |
 | first inverters, 8 × 1 µA limiter | 8 µA or less |
-| keep-alive, about 58 nA into IIN and again in each of the eight copies | about 0.5 µA |
+| keep-alive, into IIN and again in each of the eight copies | about 0.5 µA |
 | later inverters at rest | about 0 |
 | total | about 72 µA |
 
-We aim at 80 µA or less, against the specification's 150 µA, to leave room for the Monte Carlo
-spread. The ramp benches measure the current into VDD alone, with IREF and IIN fed from outside,
-at Iin = k + ½ µA. The largest over tt, ss and ff at 3.0 and 3.3 V is 51.1 µA in `wilson` and
-51.3 µA in `cascode` (49.1 µA in `basic`), of which the keep-alive takes 0.46 … 0.48 µA (run K
-against run A of `doc/study-ladder-ramp.md`). The bench leaves out the n diode's Iin, which the
-front end supplies, and the trim DAC, which is not designed yet.
+We aim at 80 µA or less, against the 150 µA of the `supply` row in `signoff/adc8.limits.toml`,
+to leave room for the Monte Carlo spread. The ramp decks measure the current into VDD alone,
+with IREF and IIN fed from outside, at Iin = k + ½ µA. The largest over tt, ss and ff at 3.0 and
+3.3 V is 51.1 µA in `wilson` and 51.3 µA in `cascode` (49.1 µA in `basic`, run K). The decks
+leave out the n diode's Iin, which the front end supplies, and the trim DAC, which is not
+designed yet.
 
 ### Speed
 
@@ -280,27 +271,27 @@ to the trip point. The input gate line and the bias lines add their own terms:
     Q_k   = C_node · ΔV_node + k · (ΔQ_ch + C_src · ΔV_src)
 
 ΔQ_ch is what one cascode unit gives up between its state below threshold and the trip point.
-The bias-line term has no formula here and is measured. The ramp bench holds every level to
+The bias-line term has no formula here and is measured. The ramp decks hold every level to
 0.3 LSB or less, which leaves part of `tran_vs_dc`'s 0.5 LSB for mismatch and the extracted
-wiring. Figures:
+wiring.
 
-- Unclamped, level 8 with ideal bias lines (`benches/study/case1_level8_lag.sp`, tt,
-  `doc/study-case1-cascode-charge.md`): 27 fF at the node swinging 1.35 V gives 36 fC, and
-  ΔQ_ch = 94 fC a unit for 3/10 cascodes and 7.6 fC for 3/1. Level 8 lags 1.20 LSB by hand and
-  1.16 LSB simulated for 3/10, and 0.44 and 0.42 LSB for 3/1.
-- The input gate line holds nine 20/2 p devices of 97 fF each, with gm = 15.6 µS at 1 µA
-  (operating point, `benches/study/input_gate_op.sp`, tt, 3.3 V, 37 °C, 2026-12-24). The term
+- **Cascode charge.** In a level-8 slice, unclamped and with ideal bias lines, the node carries
+  27 fF, a 3/10 cascode unit gives up 94 fC and a 3/1 unit 7.6 fC. Level 8 lags 1.16 LSB with
+  3/10 cascodes and 0.42 LSB with 3/1 (`doc/study-case1-cascode-charge.md`).
+- **Input gate line.** The line holds nine 20/2 p devices of 97 fF each, with gm = 15.6 µS at
+  1 µA (`benches/study/input_gate_op.sp`, tt, 3.3 V, ngspice-45, 37 °C, 2026-12-24). The term
   is 0.05 LSB at level 1 and smaller above, where the line carries more current.
-- With the Wilson's own lines, each level that trips pushes its cascodes' charge into x, and
-  the Wilson loop lifts p for every later level. 1 mV on p moves T8 by about 0.05 LSB.
-- Clamped, the cascodes keep their charge and the node moves from near the clamp's 1 nA point
-  to the trip point. With the study's inverter that is about 0.48 V, so Q ≈ 27 fF × 0.48 V ≈
-  13 fC and √(2 · s · Q) ≈ 0.15 LSB by hand. A trip point just above the clamp's 1 nA point
-  cuts the swing to 0.15 … 0.2 V.
+- **Bias lines.** With the Wilson's own lines, each level that trips pushes its cascodes' charge
+  into x, and the Wilson loop lifts p for every later level. 1 mV on p moves T8 by about
+  0.05 LSB.
+- **Clamp.** Clamped, the cascodes keep their charge and the node moves from near the clamp's
+  1 nA point to the trip point. With the study's inverter that is about 0.48 V, so Q ≈ 27 fF ×
+  0.48 V ≈ 13 fC and √(2 · s · Q) ≈ 0.15 LSB by hand. A trip point just above the clamp's 1 nA
+  point cuts the swing to 0.15 … 0.2 V.
 
-A copy of the study deck, `benches/study/clamp_probe.sp`, adds one 1/1 n follower a level from
-VDD, gate on an ideal 2.0 V line, to the whole ladder. It keeps the Wilson's own x and p, with no
-decoupling and no wiring (ngspice-45, tt, 37 °C, 3.3 V, 2026-12-24, 46 s). Lag in LSB:
+`benches/study/clamp_probe.sp` adds one 1/1 n follower a level from VDD, gate on an ideal 2.0 V
+line, to the whole ladder of the level-8 study. It keeps the Wilson's own x and p, with no
+decoupling and no wiring. Lag in LSB (tt, 3.3 V, ngspice-45, 37 °C, 2026-12-24, 46 s):
 
 | ladder | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
@@ -308,45 +299,47 @@ decoupling and no wiring (ngspice-45, tt, 37 °C, 3.3 V, 2026-12-24, 46 s). Lag 
 | 3/1 cascodes, clamped | 0.22 | 0.20 | 0.21 | 0.23 | 0.25 | 0.28 | 0.31 | 0.33 |
 | 3/10 cascodes, clamped | 0.24 | 0.29 | 0.36 | 0.43 | 0.47 | 0.49 | 0.47 | 0.41 |
 
-The unclamped row repeats the study's figures to the digit. The clamp left every DC threshold
-in place to 0.02 nA. In the clamped 3/1 ladder, x is kicked by 6 mV and p by 3.6 mV at level
-8's crossing, so the bias-line term still grows with k. Levels 7 and 8 sit above 0.3 LSB, and
-the lower trip point and the x capacitor must bring them under it.
+The unclamped row repeats the level-8 study's figures to the digit, and the clamp left every DC
+threshold in place to 0.02 nA. With no input the clamped nodes rest at 1.06 V (level 1) down to
+0.86 V (level 8). In the level-8 slice the cascodes are saturated from N8 = 1.04 V, so at the
+threshold every cascode of the sink is saturated. The probe's inverter is the study's, which
+trips at 1.76 V, so the node moves about 0.5 V there. In the clamped 3/1 ladder, x is kicked by
+6 mV and p by 3.6 mV at level 8's crossing, so the bias-line term still grows with k, and levels
+7 and 8 sit above 0.3 LSB. The whole ladder below has the drawn comparator's lower trip point
+and the x capacitor, and meets the budget.
 
-**Whole ladder.** The ramp benches (`benches/ladder_ramp_<style>.sp`) hold all eight levels, the
-real bias network, one input gate line, the drawn comparator cells and the wiring of the drawn
-unit and input arrays. With the keep-alive current and the 20 µm capacitor every level lags
-0.21 … 0.27 LSB in `cascode` and `wilson` at tt, ss and ff, 3.0 and 3.3 V, and `basic` lags
-0.34 … 0.47 LSB (run K of `doc/study-ladder-ramp.md`). At level 8 of `wilson` (tt, 3.3 V) the
-formula gives 0.215 LSB from the charge term (85.3 fF moving 0.302 V), 0.019 LSB from the gate
-line and 0.040 LSB from p's measured 0.77 mV, 0.275 LSB in all against 0.268 LSB on the bench
-(run E).
+**Whole ladder.** The ramp decks hold all eight levels, the real bias network, one input gate
+line, the drawn comparator cells and the wiring of the drawn unit and input arrays. With the
+keep-alive current and the x capacitor every level lags 0.21 … 0.27 LSB in `cascode` and
+`wilson` at tt, ss and ff, 3.0 and 3.3 V, and `basic` lags 0.34 … 0.47 LSB (run K). At level 8
+of `wilson` (tt, 3.3 V) the formula gives 0.275 LSB against 0.268 LSB on the bench (run E, under
+Hand calculation in `doc/study-ladder-ramp.md`).
 
 **Keep-alive.** Without it, level 1 lags 0.36 … 0.40 LSB in `cascode` and `wilson` while levels
-2 … 8 stay at 0.27 LSB or less (run A of `doc/study-ladder-ramp.md`). On a ramp that starts from
-rest at Iin = 0 the input diode's gate sits near 0 V and the p gate line near VDD, and both must
-charge before the copies carry the input. The same ramp from 0.5 µA gives level 1 0.27 LSB (run D). The keep-alive keeps
-about 58 nA in the input path and takes about 43 nA off every node, so the path never rests at
-zero current. Its cost is a shift of every threshold by −14 … −16 nA alike (−0.015 LSB), which
-the trim and the absolute INL budget carry, about 0.5 µA of supply, and about 1.3 points more
-overshoot of the Wilson's IREF step from the 24 gates it puts on p.
+2 … 8 stay at 0.27 LSB or less (run A). On a ramp that starts from rest at Iin = 0 the input
+diode's gate sits near 0 V and the p gate line near VDD, and both must charge before the copies
+carry the input. The same ramp from 0.5 µA gives level 1 0.27 LSB (run D). Its cost is a shift
+of every threshold by −14 … −16 nA alike (−0.015 LSB), which the trim and the absolute INL budget
+carry, its share of the supply (see Supply), and about 1.3 points more overshoot of the Wilson's
+IREF step from the 24 gates it puts on p.
 
 **Bias lines.** Our first answer to the kick was a cascode gate line of its own, held stiff,
-off the Wilson's x. That makes the Wilson oscillate. The Wilson with 3/10 units, 3/1 top
-devices and 36 units on p, with the cascodes on an ideal line, was stepped from IREF 1.00 µA to
-1.02 µA (`benches/study/wilson_bias_step.sp` with `online=0`, tt, ss and ff, ngspice-45,
-37 °C, 3.3 V, 2026-12-24). The unit current oscillates between 0.85 and 1.25 µA with a period
-of 231 … 243 ns at tt, ss and ff, and does not die out. With the cascodes on x (`online=1`) it
-overshoots by 97 … 100 % and still rings 9 µs later. With 1 pF from x to VSS
-(`cx=1p online=1`) the overshoot is 4.1 … 5.2 % and the current settles within 1 % in 1.1 µs.
-So the cascodes stay on x, and x gets a capacitor sized by the IREF step bench for 10 %
-overshoot or less and 1 % settling within 2 µs at tt, ss and ff. In the whole ladder with the
-keep-alive (`benches/ladder_ramp_wilson.sp`, which steps IREF from 1.00 to 1.02 µA and follows
-level 1's sink), a `cap_cmim` of 20 µm × 20 µm (0.60 pF) gives 7.8 … 9.0 % and 1.23 … 1.36 µs at
-tt, ss and ff, 3.0 and 3.3 V, and 9.04 … 9.96 % at the kit's low capacitor corner (`cap_bcs`,
-3.3 V). 19 µm meets both limits at the typical capacitor but overshoots 10.84 % at `cap_bcs` and
-ff (run B of `doc/study-ladder-ramp.md`). The margin of 20 µm at that corner is 0.04 points, and
-21 µm would give 9.11 %.
+off the Wilson's x. That makes the Wilson oscillate. `benches/study/wilson_bias_step.sp` steps
+IREF from 1.00 µA to 1.02 µA on the Wilson with 3/10 units, 3/1 top devices and 36 units on p
+(tt, ss and ff, 3.3 V, ngspice-45, 37 °C, 2026-12-24):
+
+| cascode gates | x to VSS | unit current after the step |
+|---|---|---|
+| ideal line (`online=0`) | none | oscillates between 0.85 and 1.25 µA with a period of 231 … 243 ns and does not die out |
+| on x (`online=1`) | none | overshoots by 97 … 100 % and still rings 9 µs later |
+| on x (`online=1`) | 1 pF (`cx=1p`) | overshoots by 4.1 … 5.2 % and settles within 1 % in 1.1 µs |
+
+So the cascodes stay on x, and x gets a capacitor sized by the IREF step for 10 % overshoot or
+less and 1 % settling within 2 µs at tt, ss and ff. In the whole ladder with the keep-alive, a
+`cap_cmim` of 20 µm × 20 µm (400 µm², 0.60 pF) gives 7.8 … 9.0 % and 1.23 … 1.36 µs at tt, ss
+and ff, 3.0 and 3.3 V, and 9.04 … 9.96 % at the kit's low capacitor corner (`cap_bcs`, 3.3 V).
+19 µm meets both limits at the typical capacitor but overshoots 10.84 % at `cap_bcs` and ff
+(run B of `doc/study-ladder-ramp.md`, with the other sizes).
 
 **Wiring.** Out1 of the extracted `mirror_n_cascode` carries 27 fF over a cell 157 µm long,
 about 0.2 fF a µm (a Magic `extract all` of the cell drawn by `cells/mirrors.tcl`,
@@ -359,19 +352,18 @@ by hand. Two layout rules follow.
 - Nk carries 30 fF of wiring or less.
 
 The unit and input arrays drawn by the library and extracted by Magic, with routes estimated
-from a floorplan of the drawn sizes, bear this out (`benches/study/ladder_wiring.txt`,
-`doc/study-ladder-ramp.md`). In `cascode` and `wilson` the unit tracks (67 … 93 fF each) land on
-the cascode sources and the input tracks (42 … 69 fF) on the input cascodes' sources, and Nk
-carries 29.0 fF, of which 20.5 fF is the comparator cell's own extracted wiring. In `basic` the
-same tracks land on the nodes, 154 … 186 fF a node, and every level misses the ramp budget.
+from a floorplan of the drawn sizes, bear this out (`benches/study/ladder_wiring.txt`). In
+`cascode` and `wilson` the long tracks land on the cascode sources and Nk carries 29.0 fF, of
+which 20.5 fF is the comparator cell's own extracted wiring. In `basic` the same tracks land on
+the nodes, 154 … 186 fF a node (Node capacitance and wiring in `doc/study-ladder-ramp.md`).
 
 The stretch row `settle` (a fixed ½ LSB overdrive) needs Q/0.5 µA + C_g/gm ≤ 500 ns. With
 13 fC and 56 ns that is about 80 ns by hand, but the hand figure counts only the rising edge. The
-step decks (`benches/ladder_step_<style>.sp`, tt, 3.3 V, run K) give 124 … 184 ns on the rising
-edge in `cascode` and `wilson`, and 479 … 665 ns on the falling edge, so `settle` is missed. Past
-its trip a node climbs until its p copy and cascode leave saturation, about 3.1 V at 3.3 V, and a
-falling step must bring it some 1.35 V back with ½ µA. The node's own 85 fF accounts for about
-230 ns of that, and we take the rest to be the p devices coming out of triode.
+step decks (tt, 3.3 V, run K) give 124 … 184 ns on the rising edge in `cascode` and `wilson`, and
+479 … 665 ns on the falling edge, so `settle` is missed. Past its trip a node climbs until its p
+copy and cascode leave saturation, about 3.1 V at 3.3 V, and a falling step must bring it some
+1.35 V back with ½ µA. The node's own 85 fF accounts for about 230 ns of that, and we take the
+rest to be the p devices coming out of triode.
 
 ### Area
 
@@ -381,7 +373,7 @@ ring, for 52 device slots (8 units, 8 cascodes, 6 bias units and dummies), about
 `mirror_p_cascode` is 159.6 µm × 36.1 µm = 5,757 µm² (`mirror_p_cascode.area_um2`). The
 ladder needs 36 units, 36 short cascodes, the reference, trim and bias devices (about 60) and
 dummies, about 160 slots or 0.015 mm² at that density. We aim at 0.03 mm² or less against the
-specification's 0.05 mm², and the ladder's slot count is the lever.
+0.05 mm² of the `area` row, and the ladder's slot count is the lever.
 
 The parts drawn so far already pass that aim. Each figure includes its ring.
 
@@ -400,7 +392,7 @@ comparators and their bias cell together take more than the unit array.
 
 ### Flow time
 
-One full adc8 sign-off runs these benches (counts from `signoff/adc8.limits.toml`):
+One full adc8 sign-off will run these benches (counts from `signoff/adc8.limits.toml`):
 
 | bench | runs | what the runs are |
 |---|---|---|
@@ -414,11 +406,11 @@ One full adc8 sign-off runs these benches (counts from `signoff/adc8.limits.toml
 No run time of adc8 is measured, since it does not exist. The short forms are sized so that a
 DC run (a 50 nA sweep with bisection, about 250 operating points) takes 8 s or less and a saw
 run (one reset and one 11 µs ramp) 40 s or less. At 40 s the saw runs alone take 33
-CPU-minutes, so the saw bench is timed on the first extracted netlist before its 50 runs enter
-CI. We aim at 50 CPU-minutes or less for adc8 and 5 for the mirrors, which use under one
+CPU-minutes, so the saw bench will be timed on the first extracted netlist before its 50 runs
+enter CI. We aim at 50 CPU-minutes or less for adc8 and 5 for the mirrors, which use under one
 (`doc/flow-times.md`), so that CI on two cores ends within 40 minutes, inside its 60-minute
-limit. CI signs off the default style (`wilson`) fully. The other styles are signed off outside
-CI unless the measured times let CI carry them too.
+limit. CI will sign off the default style (`wilson`) fully, and the other styles outside CI
+unless the measured times let CI carry them too.
 
 ## Benches that must run
 
