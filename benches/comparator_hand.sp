@@ -1,6 +1,6 @@
 comparator_hand: operating points behind the hand figures of the comparator's trip point, clamp current and delay
 
-* corner, replaced by the run loop
+* corner, replaced by benches/rerun.sh
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .temp 37
 .include build/views/comparator.spice

@@ -319,7 +319,7 @@ proc header {deck style what} {
         lappend out "* with [join $::changed]. Edit the generator, not this file."
     }
     lappend out ""
-    lappend out "* corner and supply, replaced by the run loop"
+    lappend out "* corner and supply, replaced by benches/rerun.sh"
     lappend out ".lib \$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt"
     lappend out ".param vdd_v=3.3"
     lappend out ".lib \$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ"

@@ -1,6 +1,6 @@
 cascode_bias: bias stack of 3, 4, 5 or 6 units for the n cascode mirror
 
-* corner, replaced by the run loop
+* corner, replaced by benches/rerun.sh
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .temp 37
 .include build/views/mirror_n_cascode.spice

@@ -1,6 +1,6 @@
 headroom_op: one-device operating points of the input path and the clamp follower
 
-* corner, replaced by the run loop
+* corner, replaced by benches/rerun.sh
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .temp 37
 

@@ -1,6 +1,6 @@
 mirror_window_styles: output window of out1 of the basic and Wilson mirror cells
 
-* corner, replaced by the run loop
+* corner, replaced by benches/rerun.sh
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .temp 37
 .include build/views/mirror_n_basic.spice

@@ -1,6 +1,6 @@
 ro_estimate: operating point behind the hand estimates of rout and ratio error of the six mirror cells
 
-* corner, replaced by the run loop
+* corner, replaced by benches/rerun.sh
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .temp 37
 .param vdd=3.3

@@ -1,6 +1,6 @@
 unit_pair_sigma: mismatch of a 1:1 pair of unit devices at 1 uA
 
-* one mismatch sample a run, seed and size set by the run loop
+* one mismatch sample a run, seed and size set by benches/rerun.sh
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt_mismatch
 .temp 37
 .option seed=1

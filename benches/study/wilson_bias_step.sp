@@ -1,11 +1,11 @@
 wilson_bias_step: IREF step 1.00 to 1.02 uA on the improved Wilson bias of the ladder, 36 units on p
 
-* corner, replaced by the run loop
+* corner, replaced by benches/rerun.sh
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .temp 37
 .option method=gear reltol=1e-4
 
-* capacitor on x and cascode gate line, replaced by the run loop
+* capacitor on x and cascode gate line, replaced by benches/rerun.sh
 .param cx=1e-18 online=0
 
 vdd vdd 0 3.3

@@ -345,7 +345,8 @@ tried. `basic`'s best figure is 0.34 … 0.46 LSB (run H).
 ## What was run
 
 From the project's root, ngspice-45, 37 °C, with a `.spiceinit` of `set num_threads=1` and the
-PSP model, at most three runs at a time, on 2026-12-24, as listed in `benches/README.md`:
+PSP model, at most three runs at a time, on 2026-12-24, by the run loops that are now the parts
+`wiring`, `ramp`, `window`, `step`, `cx`, `cx_bcs` and `hand` of `benches/rerun.sh`:
 
 - **Wiring.** `LADDER_WIRING_LIB=<copy of lib/ at 93470bf> bash benches/study/ladder_wiring.sh
   benches/study/ladder_wiring.txt` at 05:30 UTC, after `signoff extract signoff/comparator.toml
@@ -365,7 +366,7 @@ PSP model, at most three runs at a time, on 2026-12-24, as listed in `benches/RE
   taken out, 06:17 … 06:21 UTC for 1 … 22 µm without 21, and 06:28 UTC for 21 µm, 10 … 24 s a run.
   The `cap_bcs` runs at 3.3 V by the same loop with `cap_typ` replaced, 06:21 … 06:22 UTC for
   18 … 20 µm and 06:28 UTC for 21 µm.
-- **Run E.** The hand-calculation line of `benches/README.md` with `hand_level = 8` and `2`,
+- **Run E.** The hand-calculation run (`benches/rerun.sh hand`) with `hand_level = 8` and `2`,
   06:28 … 06:29 UTC.
 - **Run O.** Operating points of the committed ramp decks at every corner and supply, with the
   control files replaced by a block that reads the keep-alive devices' currents at Iin = 0 and

@@ -155,10 +155,7 @@ From the project's root after `make views`:
 mkdir -p /tmp/spinit && printf 'set num_threads=1\nosdi %s\n' \
   $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi > /tmp/spinit/.spiceinit
 export SPICE_USERINIT_DIR=/tmp/spinit; set -o pipefail
-for c in ss tt; do sed "s/ mos_tt\$/ mos_$c/" benches/study/mirror_window.sp | ngspice -b \
-  | grep -E '^[a-z0-9_]+ = |^MISS' | sed "s/^/$c /"; done
-for c in tt ss ff; do sed "s/ mos_tt\$/ mos_$c/" benches/study/cascode_bias.sp | ngspice -b \
-  | grep -E '^[a-z0-9_]+ = |^MISS' | sed "s/^/$c /"; done
+bash benches/rerun.sh mirror_window cascode_bias
 N=40
 for wl in 2u:10u 2.5u:10u 3u:10u 2u:4u; do w=${wl%:*}; l=${wl#*:}; for s in $(seq 1 $N); do
   sed -e "s/^\.option seed=1\$/.option seed=$s/" -e "s/^\.param w_unit=2u l_unit=10u\$/.param w_unit=$w l_unit=$l/" \
