@@ -207,6 +207,60 @@ of ``signoff/pending``.
        operating points). The sawtooth bench is timed before its 50 runs enter CI.
      - ``doc/flow-times.md`` from the converter's first extracted netlist.
      - open
+   * - L1
+     - ``ring -space 0.05`` and ``0.2`` drew rings that fail DRC (pSD.j, pSD.j1, Gat.d) around an nmos mirror.
+     - high: the cell fails DRC
+     - The least space is worked out from the kit's rule deck and how deep the cell's layers lie inside its box (0.25 um around nmos units, 0.62 um around a comparator cell). A smaller space is refused.
+     - ``lib:ring-space-*``; ``bounds_n_space`` and ``bounds_p_space`` in the mirrors' sign-off.
+     - closed
+   * - L2
+     - ``ring -type ptap -net vdd`` around an nmos mirror drew a ring whose LVS fails with 22 bodies on vdd.
+     - high: the cell fails LVS
+     - The ring's net is the body net of the devices that it ties, from the description or the saved schematic. Another ``-net`` is refused.
+     - ``lib:ring-net-body``, ``lib:ring-net-from-disk``, ``lib:ring-net-one-port``.
+     - closed
+   * - L3
+     - ``-name sg13_hv_nmos_VH2595`` wrote over a kit device cell, and ``-name ptap1`` took the kit's symbol, so LVS found no device.
+     - high: a broken cell or a kit file overwritten
+     - Names that the kit holds (its symbols, xschem's own, its LEF and GDS cells, its extraction devices, its generators' cell names) are refused.
+     - ``lib:name-kit``, ``lib:name-kit-near``, ``lib:name-kit-every``, ``lib:name-kit-no-xschem``, ``lib:name-kit-gds-garbled``.
+     - closed
+   * - L4
+     - ``mirror -bias 100`` drew a cell that no ring can tie (a unit 30.6 um from the ring, LU.b).
+     - medium: the call draws a cell that cannot be signed off
+     - Every call refuses a cell with a device past the latch-up distance from a ring at 0.43 um. A cascode stack too long names the longest that fits (52 units n, 28 p, at 3/10).
+     - ``lib:bias-stack-past``, ``lib:bias-stack-inside``, ``lib:bias-stack-pmos``, ``lib:ring-latchup-pmos``; ``bounds_n_stack`` and ``bounds_p_stack`` in the mirrors' sign-off.
+     - closed
+   * - L5
+     - ``array -units 1000`` and ``comparator -bias -replicas 1000`` passed LVS and failed DRC (TGO.e, TGO.f).
+     - medium: the cell fails DRC
+     - Past 912.1 um Magic's GDS writer works in squares, and the ThickGateOx rule's grow-min leaves slivers inside the ring. The square is read from the kit's tech file, and a ring or a counted row wider than it is refused (77 nmos units, 362 replicas).
+     - ``lib:gds-step-*``, ``lib:square-*``; ``bounds_n_wide`` and ``bounds_bias_wide`` in the mirrors' sign-off.
+     - closed
+   * - L6
+     - ``-w 1e1 -l 0x5`` read 0x5 as 5, and ``-ratio {1 010}`` 010 as 8.
+     - low: a cell of another size
+     - Sizes and counts take plain decimal numbers only.
+     - ``lib:plain-inside``, ``lib:bad-ratio-hex``, ``lib:bad-ratio-octal``, ``lib:bad-groups-octal`` and the number cases of ``lib:bad-*``.
+     - closed
+   * - L7
+     - A 300-character name, ``array::offsets`` on a ring or comparator and ``gastrostim::output`` on a file ended in raw Tcl errors (a name past 125 characters crashes Magic).
+     - low: no cell, but no one-line refusal
+     - One line each: names of at most 125 characters, offsets only of patterned cells, an output folder that is no file.
+     - ``lib:name-length``, ``lib:offsets-not-a-pattern``, ``lib:output-file``.
+     - closed
+   * - L8
+     - ``make gds`` wrote 6 of the 10 signed-off mirror cells and none of the comparator's.
+     - medium: ring check and kit LVS would read stale or missing GDS
+     - ``make gds`` reads the cells of ``signoff/BLOCK.toml``.
+     - ``gds:mirrors``, ``gds:comparator`` and the bad-configuration cases of ``tests/gds/run.sh``.
+     - closed
+   * - L9
+     - ``make mc`` called the largest magnitude the worst, so for ``rout_mohm`` it printed the best sample; without ngspice ``make test`` printed each failure twice.
+     - low: a study figure misread
+     - ``make mc`` prints the least and the greatest, and the worst by the sense of the figure's row. A missing tool is named once and fails.
+     - ``mc:worst-under-min``, ``mc:worst-under-max``, ``mc:order-*``, ``runner:missing-tool``, ``runner:once-*``.
+     - closed
 
 Runs behind the figures
 -----------------------
