@@ -7,9 +7,16 @@ namespace eval gastrostim::array {
 # PATTERNS
 
 # group of each position
-proc gastrostim::array::pattern {groups kind} {
+# One row is a list of groups; two rows are {bottom top}, where -1 marks a spare position.
+proc gastrostim::array::pattern {groups kind {rows 1}} {
     set n 0
     foreach g $groups {incr n $g}
+    if {$rows == 2} {
+        if {$kind ne "centroid"} {error "gastrostim::array::pattern: no $kind pattern in two rows"}
+        set grid [centroid_rows $groups]
+        placed $groups [concat {*}$grid]
+        return $grid
+    }
     set row [lrepeat $n -1]
     switch -- $kind {
         plain {
@@ -38,12 +45,30 @@ proc gastrostim::array::pattern {groups kind} {
         }
         default {error "gastrostim::array::pattern: no pattern '$kind'"}
     }
+    placed $groups $row
+    return $row
+}
+
+# each group exactly its count
+proc gastrostim::array::placed {groups positions} {
     for {set k 0} {$k < [llength $groups]} {incr k} {
-        if {[llength [lsearch -all $row $k]] != [lindex $groups $k]} {
-            error "gastrostim::array::pattern: group $k of {$groups} placed [llength [lsearch -all $row $k]] times"
+        if {[llength [lsearch -all $positions $k]] != [lindex $groups $k]} {
+            error "gastrostim::array::pattern: group $k of {$groups} placed [llength [lsearch -all $positions $k]] times"
         }
     }
-    return $row
+}
+
+# odd groups, smallest first
+# A single of group g keeps its group within half a pitch while it lies within g/2 pitches of
+# the centre, so the smallest groups take the nearest positions.
+proc gastrostim::array::odd_groups {groups} {
+    set odd {}
+    set k 0
+    foreach g $groups {
+        if {$g % 2} {lappend odd [list $k $g]}
+        incr k
+    }
+    return [lmap entry [lsort -integer -index 1 $odd] {lindex $entry 0}]
 }
 
 # Odd groups take the positions nearest the centre, one each, then mirror pairs go from the
@@ -55,18 +80,11 @@ proc gastrostim::array::centroid_row {groups n} {
     set order {}
     for {set i 0} {$i < $n} {incr i} {lappend order [list $i [expr {abs($i - $centre)}]]}
     set order [lsort -real -index 1 [lsort -integer -index 0 $order]]
-    set odd {}
-    set pairs {}
-    set k 0
-    foreach g $groups {
-        if {$g % 2} {lappend odd $k}
-        lappend pairs [expr {$g / 2}]
-        incr k
-    }
+    set pairs [lmap g $groups {expr {$g / 2}}]
 
     # singles
     set used {}
-    foreach k $odd {
+    foreach k [odd_groups $groups] {
         foreach entry $order {
             set p [lindex $entry 0]
             if {$p ni $used} {
@@ -81,17 +99,94 @@ proc gastrostim::array::centroid_row {groups n} {
     for {set i [expr {($n - 1) / 2}]} {$i >= 0} {incr i -1} {
         set j [expr {$n - 1 - $i}]
         if {$i == $j || $i in $used || $j in $used} continue
-        set best -1
-        set most 0
-        for {set k 0} {$k < [llength $pairs]} {incr k} {
-            if {[lindex $pairs $k] > $most} {set most [lindex $pairs $k]; set best $k}
-        }
+        set best [neediest $pairs]
         if {$best < 0} break
         lset row $i $best
         lset row $j $best
         lset pairs $best [expr {[lindex $pairs $best] - 1}]
     }
     return $row
+}
+
+# group with the most pairs still to place, or -1
+proc gastrostim::array::neediest {pairs} {
+    set best -1
+    set most 0
+    for {set k 0} {$k < [llength $pairs]} {incr k} {
+        if {[lindex $pairs $k] > $most} {set most [lindex $pairs $k]; set best $k}
+    }
+    return $best
+}
+
+# TWO ROWS
+# Position (c, r) pairs with (M-1-c, 1-r), so every pair sits on the centre in x and y. Two rows
+# of M columns hold 4t positions within t pitches of the centre in x for an odd M and 4t+2 for
+# an even M, so a grid that fails at an odd ceil(N/2) columns is tried one column wider. Spare
+# positions hold dummies.
+proc gastrostim::array::centroid_rows {groups} {
+    set n 0
+    foreach g $groups {incr n $g}
+    set columns [expr {($n + 1) / 2}]
+    set grid [centroid_grid $groups $columns]
+    if {$columns % 2 && ![common $groups [grid_centroids $grid [llength $groups]]]} {
+        set wider [centroid_grid $groups [expr {$columns + 1}]]
+        if {[common $groups [grid_centroids $wider [llength $groups]]]} {return $wider}
+    }
+    return $grid
+}
+
+# Pairs are filled from the centre outwards, two singles to a pair, and spare pairs take the
+# outermost. With an odd number of spares the largest odd group's single shares a pair with a
+# spare, as far out as its group allows.
+proc gastrostim::array::centroid_grid {groups columns} {
+    set n 0
+    foreach g $groups {incr n $g}
+    set grid [list [lrepeat $columns -1] [lrepeat $columns -1]]
+    set centre [expr {($columns - 1) / 2.0}]
+
+    # pairs by bottom column, nearest first
+    set order {}
+    for {set c 0} {$c < $columns} {incr c} {lappend order [list $c [expr {abs($c - $centre)}]]}
+    set order [lmap entry [lsort -real -index 1 [lsort -integer -index 0 $order]] {lindex $entry 0}]
+    set free $order
+
+    # spare pairs
+    set spares [expr {2 * $columns - $n}]
+    for {set i 0} {$i < $spares / 2} {incr i} {set free [lrange $free 0 end-1]}
+
+    # singles
+    set odd [odd_groups $groups]
+    set last ""
+    if {$spares % 2} {
+        set last [lindex $odd end]
+        set odd [lrange $odd 0 end-1]
+    }
+    foreach {a b} $odd {
+        set c [lindex $free 0]
+        set free [lrange $free 1 end]
+        lset grid 0 $c $a
+        lset grid 1 [expr {$columns - 1 - $c}] $b
+    }
+    if {$last ne ""} {
+        set reach [expr {[lindex $groups $last] / 2.0}]
+        set pick [lindex $free 0]
+        foreach c $free {
+            if {abs($c - $centre) <= $reach + 1e-9} {set pick $c}
+        }
+        set free [lsearch -all -inline -not -exact $free $pick]
+        lset grid 0 $pick $last
+    }
+
+    # pairs, largest need first
+    set pairs [lmap g $groups {expr {$g / 2}}]
+    foreach c $free {
+        set best [neediest $pairs]
+        if {$best < 0} break
+        lset grid 0 $c $best
+        lset grid 1 [expr {$columns - 1 - $c}] $best
+        lset pairs $best [expr {[lindex $pairs $best] - 1}]
+    }
+    return $grid
 }
 
 # group offsets in pitches
@@ -112,11 +207,40 @@ proc gastrostim::array::centroids {row ngroups} {
     return $out
 }
 
-# within half a pitch, even groups on centre
+# group offsets {x y}, x in column pitches and y in row pitches
+proc gastrostim::array::grid_centroids {grid ngroups} {
+    set columns [llength [lindex $grid 0]]
+    set cx [expr {($columns - 1) / 2.0}]
+    set out {}
+    for {set k 0} {$k < $ngroups} {incr k} {
+        set sx 0.0
+        set sy 0.0
+        set count 0
+        set r 0
+        foreach row $grid {
+            set c 0
+            foreach g $row {
+                if {$g == $k} {set sx [expr {$sx + $c}]; set sy [expr {$sy + $r}]; incr count}
+                incr c
+            }
+            incr r
+        }
+        if {$count} {
+            lappend out [list [expr {$sx / $count - $cx}] [expr {$sy / $count - 0.5}]]
+        } else {
+            lappend out {0.0 0.0}
+        }
+    }
+    return $out
+}
+
+# within half a pitch, even groups on centre, in every direction given
 proc gastrostim::array::common {groups offsets} {
     foreach g $groups o $offsets {
-        if {abs($o) > 0.5 + 1e-9} {return 0}
-        if {$g % 2 == 0 && abs($o) > 1e-9} {return 0}
+        foreach v $o {
+            if {abs($v) > 0.5 + 1e-9} {return 0}
+            if {$g % 2 == 0 && abs($v) > 1e-9} {return 0}
+        }
     }
     return 1
 }
@@ -136,15 +260,23 @@ proc gastrostim::array::offsets {cell} {
 # pattern line
 proc gastrostim::array::report {cmd desc groups} {
     set offsets [dict get $desc offsets]
-    set text [join [lmap o $offsets {format %.2f $o}] { }]
     set kind [expr {[common $groups $offsets] ? "common-centroid" : "not common-centroid"}]
-    puts "$cmd: [dict get $desc name]: [dict get $desc pattern], $kind, group offsets $text pitches"
+    set name [dict get $desc name]
+    set pattern [dict get $desc pattern]
+    if {[dict exists $desc grid]} {
+        set xs [join [lmap o $offsets {format %.2f [lindex $o 0]}] { }]
+        set ys [join [lmap o $offsets {format %.2f [lindex $o 1]}] { }]
+        puts "$cmd: $name: $pattern in two rows, $kind, group offsets in x $xs and in y $ys pitches"
+        return
+    }
+    set text [join [lmap o $offsets {format %.2f $o}] { }]
+    puts "$cmd: $name: $pattern, $kind, group offsets $text pitches"
 }
 
 # THE ARRAY CALL
 
 proc gastrostim::array::defaults {} {
-    return {units "" groups "" pattern centroid dummies 1 dev sg13_hv_nmos w 3 l 10 name ""}
+    return {units "" groups "" pattern centroid rows auto gate "" drains "" dummies 1 dev sg13_hv_nmos w 3 l 10 name ""}
 }
 
 proc gastrostim::array::check {cmd varname} {
@@ -153,6 +285,10 @@ proc gastrostim::array::check {cmd varname} {
     if {$units eq ""} {gastrostim::fail $cmd "-units is needed"}
     gastrostim::number $cmd units $units 1 1
     gastrostim::choice $cmd pattern $pattern {centroid interdigitated plain}
+    gastrostim::choice $cmd rows $rows {1 2 auto}
+    if {$rows eq "2" && $pattern ne "centroid"} {
+        gastrostim::fail $cmd "-rows 2 places the centroid pattern only, not -pattern $pattern"
+    }
     gastrostim::choice $cmd dev $dev $gastrostim::device::kinds
     gastrostim::number $cmd dummies $dummies 0 1
     gastrostim::number $cmd w $w 0
@@ -168,8 +304,35 @@ proc gastrostim::array::check {cmd varname} {
         incr sum $g
     }
     if {$sum != $units} {gastrostim::fail $cmd "-groups {$groups} add up to $sum, not -units $units"}
+    nets $cmd $gate $drains $groups [rail $dev]
     gastrostim::device::routable $cmd w l $dev $w $l
     dict set o name [gastrostim::newname $cmd array $name $replace]
+}
+
+# -gate and -drains
+proc gastrostim::array::nets {cmd gate drains groups rail} {
+    set named {}
+    if {$gate ne ""} {lappend named -gate $gate}
+    if {$drains ne ""} {
+        if {[llength $drains] != [llength $groups]} {
+            gastrostim::fail $cmd "-drains needs one net for each of the [llength $groups] groups, not [llength $drains]"
+        }
+        foreach net $drains {lappend named -drains $net}
+    }
+    set seen {}
+    foreach {option net} $named {
+        set what [expr {$option eq "-gate" ? "-gate" : "-drains entries"}]
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
+            gastrostim::fail $cmd "$what must be letters, digits and _, starting with a letter, not '$net'"
+        }
+        if {$net eq $rail} {
+            gastrostim::fail $cmd "$option must not name $rail, the sources' rail"
+        }
+        if {$option eq "-drains" && $net in $seen} {
+            gastrostim::fail $cmd "-drains names $net twice, and two groups on one drain are one group"
+        }
+        if {$option eq "-drains"} {lappend seen $net}
+    }
 }
 
 proc gastrostim::array {args} {
@@ -182,27 +345,89 @@ proc gastrostim::array {args} {
 proc gastrostim::array::place {cmd o} {
     dict with o {}
     set rail [rail $dev]
-    set row [pattern $groups $pattern]
+    set count [llength $groups]
 
-    # slots
-    set ends [lrepeat $dummies [dummy $rail c0]]
-    set slots $ends
-    foreach g $row {
-        lappend slots [dict create name "" role unit group $g left d$g right $rail gate g$g lconn c0 rconn c0 gconn c0]
+    # nets of each group
+    set gates {}
+    set outs {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend gates [expr {$gate eq "" ? "g$k" : $gate}]
+        lappend outs [expr {$drains eq "" ? "d$k" : [lindex $drains $k]}]
     }
-    lappend slots {*}$ends
-
-    # tracks
     set tracks [list $rail]
-    for {set k 0} {$k < [llength $groups]} {incr k} {lappend tracks g$k}
-    for {set k 0} {$k < [llength $groups]} {incr k} {lappend tracks d$k}
-    set desc [dict create name $name kind array dev $dev w $w l $l body $rail \
-                  groups $groups pattern $pattern row $row dummies $dummies \
-                  offsets [centroids $row [llength $groups]] \
-                  rows [list [dict create gate bottom slots $slots]] \
-                  stack {c0 0} channels [dict create c0 $tracks] ports $tracks count [list units $units]]
+    foreach net [concat $gates $outs] {
+        if {$net ni $tracks} {lappend tracks $net}
+    }
+
+    if {[two_rows $groups $pattern $rows]} {
+        set desc [grid_desc $o $rail $gates $outs $tracks]
+    } else {
+        set row [pattern $groups $pattern]
+        set ends [lrepeat $dummies [dummy $rail c0]]
+        set slots $ends
+        foreach g $row {
+            lappend slots [unit $g $gates $outs $rail c0]
+        }
+        lappend slots {*}$ends
+        set desc [dict create name $name kind array dev $dev w $w l $l body $rail \
+                      groups $groups pattern $pattern row $row dummies $dummies \
+                      offsets [centroids $row $count] \
+                      rows [list [dict create gate bottom slots $slots]] \
+                      stack {c0 0} channels [dict create c0 $tracks] ports $tracks count [list units $units]]
+    }
     report $cmd $desc $groups
     return [finish $cmd $desc $replace]
+}
+
+# A centroid call without -rows takes two rows only where one row cannot be common-centroid
+# and two rows can.
+proc gastrostim::array::two_rows {groups pattern rows} {
+    if {$rows ne "auto"} {return [expr {$rows == 2}]}
+    if {$pattern ne "centroid"} {return 0}
+    set count [llength $groups]
+    if {[common $groups [centroids [pattern $groups centroid] $count]]} {return 0}
+    return [common $groups [grid_centroids [pattern $groups centroid 2] $count]]
+}
+
+# unit slot of group G, or a dummy for a spare position
+proc gastrostim::array::unit {g gates outs rail channel} {
+    if {$g < 0} {return [dummy $rail $channel]}
+    return [dict create name "" role unit group $g left [lindex $outs $g] right $rail gate [lindex $gates $g] \
+                lconn $channel rconn $channel gconn $channel]
+}
+
+# TWO-ROW ARRAY
+# The lower unit row takes its tracks in the channel below it and the upper row in the channel
+# above, in the reverse order, so each net lies as far from both rows. Spines join the two
+# channels. With dummies, a dummy row below and above reaches the rail's track, the outermost
+# of each channel.
+proc gastrostim::array::grid_desc {o rail gates outs tracks} {
+    dict with o {}
+    set grid [pattern $groups centroid 2]
+    set ends0 [lrepeat $dummies [dummy $rail c0]]
+    set ends1 [lrepeat $dummies [dummy $rail c1]]
+    set lower $ends0
+    set upper $ends1
+    foreach g [lindex $grid 0] {lappend lower [unit $g $gates $outs $rail c0]}
+    foreach g [lindex $grid 1] {lappend upper [unit $g $gates $outs $rail c1]}
+    lappend lower {*}$ends0
+    lappend upper {*}$ends1
+    set columns [llength $lower]
+    if {$dummies > 0} {
+        set rowlist [list [dict create gate top slots [lrepeat $columns [dummy $rail c0]]] \
+                         [dict create gate bottom slots $lower] \
+                         [dict create gate top slots $upper] \
+                         [dict create gate bottom slots [lrepeat $columns [dummy $rail c1]]]]
+        set stack {0 c0 1 2 c1 3}
+    } else {
+        set rowlist [list [dict create gate bottom slots $lower] [dict create gate top slots $upper]]
+        set stack {c0 0 1 c1}
+    }
+    return [dict create name $name kind array dev $dev w $w l $l body $rail \
+                groups $groups pattern $pattern grid $grid dummies $dummies \
+                offsets [grid_centroids $grid [llength $groups]] \
+                rows $rowlist stack $stack channels [dict create c0 $tracks c1 [lreverse $tracks]] \
+                ports $tracks count [list units $units 2]]
 }
 
 # body net
@@ -232,18 +457,21 @@ proc gastrostim::array::finish {cmd desc {replace 0}} {
 }
 
 # ring within one GDS square
-# A cell whose bottom row holds a counted option's devices (-units, -replicas) must leave room
-# for its ring at the default space within one square of Magic's GDS writer.
+# A cell whose columns hold a counted option's devices (-units, -replicas), one or two to a
+# column as its count says, must leave room for its ring at the default space within one square
+# of Magic's GDS writer.
 proc gastrostim::array::fits {desc} {
     set cmd gastrostim::[dict get $desc kind]
-    lassign [dict get $desc count] option count
+    lassign [dict get $desc count] option count per
+    if {$per eq ""} {set per 1}
     lassign [dict get $desc box] x1 - x2 -
     set type [expr {[dict get $desc dev] eq "sg13_hv_pmos" && ![mixed $desc] ? "ntap" : "ptap"}]
     set space $gastrostim::ring::space
     set width [expr {$x2 - $x1 + 2 * [gastrostim::ring::margin $type $space]}]
     set step [gastrostim::gds::step $cmd]
     if {$width <= $step + 1e-6} return
-    set most [expr {$count - int(ceil(($width - $step) / [dict get $desc rowpitch] - 1e-9))}]
+    set over [expr {int(ceil(($width - $step) / [dict get $desc rowpitch] - 1e-9))}]
+    set most [expr {$per == 2 ? 2 * (($count + 1) / 2 - $over) : $count - $over}]
     gastrostim::fail $cmd "-$option $count is above $most, the most whose $type ring at -space $space fits the [format %.1f $step] um square in which Magic's GDS writer draws ThickGateOx (TGO.e, TGO.f)"
 }
 

@@ -71,7 +71,7 @@ an error. This line draws the mirror cells into `./my_views`, which must not hol
 | call | options (default) | draws |
 |---|---|---|
 | `gastrostim::mirror` | see the option table below | a ratioed mirror on one array, in one of the styles below. Ports: the rail (`vss` or `vdd`), `iin`, `ibias` (cascode only), `out1` ... `outN`. |
-| `gastrostim::array` | `-units N`, `-groups {n0 n1 ...}` (one group), `-pattern centroid`, `-dummies 1`, `-dev`, `-w -l`, `-name`, `-replace` | N units in one row, group k with its gates on `g<k>` and drains on `d<k>`, sources on the rail |
+| `gastrostim::array` | `-units N`, `-groups {n0 n1 ...}` (one group), `-pattern centroid`, `-rows auto\|1\|2` (auto), `-gate NET`, `-drains {NET ...}`, `-dummies 1`, `-dev`, `-w -l`, `-name`, `-replace` | N units in one row or two (see Patterns), group k with its gates on `g<k>` and drains on `d<k>`, sources on the rail. `-gate` puts every gate on one net, and `-drains` names each group's drain net, so a group whose drain is the gate net is a diode. Ports: the rail, then each gate net and each drain net once, in group order. |
 | `gastrostim::ring` | `-type ptap\|ntap`, `-around CELL`, `-net` (the body net of the devices inside), `-space 1.5`, `-name`, `-replace` | a new cell holding CELL and a closed tap ring, CELL's ports in place, the ring strapped to the port of its net |
 | `gastrostim::comparator` | `-wf -lf` (1, 1), `-wl -ll` (8.8, 10), `-wp1 -lp1` (0.44, 1), `-wn1 -ln1` (0.44, 10), `-wp2 -lp2` and `-wn2 -ln2` (0.44, 0.64), `-name`, `-replace` | the converter's comparator: the follower (WF x LF) from `vdd` to `nk` with its gate on `vclamp`, the first inverter on `nk` (a p switch WP1 x LP1 under the limiter WL x LL gated by `vlim`, over a stack of two n devices WN1 x LN1) and the output inverter (WP2 x LP2, WN2 x LN2) to `dk`. Ports: `vdd vss vclamp vlim nk dk`. |
 | `gastrostim::comparator -bias` | `-wl -ll`, `-wp1 -lp1`, `-wn1 -ln1` as above, `-ws -ls` (0.44, 10), `-wr -lr` (10, 1), `-replicas 30`, `-name`, `-replace` | the comparator's bias cell: the limiter's diode and its copy over a copy of the switch and of the n stack (the trip replica), and a source pair WS x LS gated by `vlim` feeding REPLICAS follower replicas WR x LR in one row from `vclamp`. Ports: `vdd vss vlim vclamp`. |
@@ -112,13 +112,39 @@ around any cell with nmos devices.
 
 Patterns:
 - `centroid` is common-centroid: every group's centroid lies within half a pitch of the centre,
-  and exactly on it for a group of even size. A row with more than two groups of odd size cannot
-  hold that in one row, and two-row patterns are not drawn yet.
+  and exactly on it for a group of even size. The even part of each group is placed in pairs
+  that mirror each other about the centre. Each odd group has one single unit left, which moves
+  its group's centroid by the single's distance from the centre over the group's size, so the
+  singles take the positions nearest the centre, smallest group first.
+- One row of N positions holds 2t positions within t pitches of the centre for an odd N and
+  2t + 1 for an even N. It therefore takes at most two groups of one (one for an odd N), and
+  {1 1 1 3} cannot be common-centroid in one row.
+- Two rows of M columns hold 4t positions within t pitches of the centre in x for an odd M and
+  4t + 2 for an even M. Position (c, r) pairs with (M − 1 − c, 1 − r), so every pair sits on
+  the centre in both directions, and a single of a group of g units lies 0.5/g rows off in y.
+  The rows take N/2 columns, rounded up, or one column more where that count is odd and leaves
+  too few positions near the centre (the converter's 38 units take 20 columns). A spare position
+  holds a dummy. Spare pairs take the outer corners, and an odd spare goes beside the largest
+  odd group's single, as far out as that group allows. Of every grouping of up to five groups
+  of 1 to 6 units, only {1 1 1 1 1} cannot be common-centroid in two rows, because its five
+  singles need five positions within half a pitch and two rows hold four at most.
 - `interdigitated` and `plain` are not common-centroid. An interdigitated {3 5} puts its groups
   1.5 and 0.9 pitches off the centre.
 
+An array takes two rows only where one row cannot be common-centroid and two rows can (`-rows
+auto`, the default), so every pattern that one row holds stays in one row. `-rows 1` and `-rows
+2` set the count, and `-rows 2` takes the centroid pattern only. The mirrors draw their units in
+one row.
+
+In a two-row array the lower unit row reaches its tracks in the channel below it and the upper
+row in the channel above, where the tracks lie in the reverse order, so that each net's track
+is as far from both rows. Spines right of the last column join the two channels. With dummies,
+each unit row has its dummies at both ends, with a dummy row below and above as in the mirrors.
+
 Every mirror and array call prints one line with its pattern, whether it is common-centroid, and
-each group's offset.
+each group's offset, which `gastrostim::array::offsets` returns. A two-row array prints the
+offsets in x, in column pitches, and then in y, in row pitches, and returns them as {x y} for
+each group.
 
 Rules that a call keeps:
 - Sizes and counts are plain decimal numbers (`2.5`, `.5`, `10`). Hex, exponent and
