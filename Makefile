@@ -15,7 +15,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # xschem needs $HOME/.xschem; a HOME of our own works where there is none
 XHOME := $(abspath $(BUILD))/xschem-home
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELL_SCRIPTS := cells/mirrors.tcl cells/bounds.tcl cells/comparator.tcl
+CELL_SCRIPTS := cells/mirrors.tcl cells/bounds.tcl cells/comparator.tcl cells/adc8_units.tcl
 
 .PHONY: views gds signoff sim mc test cace lvs-kit ringcheck datasheet clean
 
