@@ -25,7 +25,7 @@ while read -r block cells; do
     done
     [ -z "$missing" ] && pass "$block" || fail "$block" "no new GDS of$missing"
 done <<'EOT'
-mirrors mirror_n_basic mirror_n_cascode mirror_n_wilson mirror_p_basic mirror_p_cascode mirror_p_wilson bounds_n_least bounds_p_least bounds_n_greatest bounds_p_greatest
+mirrors mirror_n_basic mirror_n_cascode mirror_n_wilson mirror_p_basic mirror_p_cascode mirror_p_wilson bounds_n_least bounds_p_least bounds_n_greatest bounds_p_greatest bounds_n_space bounds_p_space bounds_n_stack bounds_p_stack bounds_n_wide bounds_bias_wide adc8_units
 comparator comparator comparator_bias
 EOT
 

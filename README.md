@@ -42,6 +42,7 @@ Other targets:
 | `lib/gastrostim/` | the Tcl package: `array`, `mirror -style basic\|cascode\|wilson`, `comparator ?-bias?`, `ring`. `adc8` stops with "not written yet" |
 | `cells/mirrors.tcl` | the six mirror cells `mirror_{n,p}_{basic,cascode,wilson}` (ratio {1 1 2 4}, one dummy, ringed) |
 | `cells/comparator.tcl` | the converter's comparator `comparator` and its bias cell `comparator_bias`, ringed |
+| `cells/adc8_units.tcl` | the converter's unit array `adc8_units` (38 units in two rows on the gate line `p`, ringed), held to DRC, LVS and PEX in the mirrors' sign-off |
 | `cells/bounds.tcl` | cells at the bounds of the library's calls (least and greatest units, least ring space, longest bias stack, widest rows), held to DRC and LVS in the mirrors' sign-off |
 | `benches/` | the sign-off decks of the mirror and comparator cells with their measurement control files in `benches/measure/`, the whole-ladder ramp bench and the study decks (`benches/README.md`) |
 | `signoff/mirrors.toml` | the sign-off of the mirror and bound cells against `signoff/mirrors.limits.toml`, with our own IREF step rows of the two Wilson cells |
@@ -178,7 +179,8 @@ Rules that a call keeps:
   read from the kit's tech file), and past one square the ThickGateOx rule's grow-min leaves
   slivers inside the ring (TGO.e, TGO.f). The ring call refuses a larger ring, and `-units` and
   `-replicas` are refused past the most whose ring at the default `-space` fits: 77 nmos or 76
-  pmos units of 3 x 10 um, 362 follower replicas of 10 x 1 um.
+  pmos units of 3 x 10 um in one row, 152 nmos units in two rows, 362 follower replicas of
+  10 x 1 um.
 - A name already drawn, in the session or in the output folder, is refused unless the call gives
   `-replace`. A replaced cell names the cells that hold it, which must be drawn again, and kit
   device cells that nothing places any more are removed from the output folder.
