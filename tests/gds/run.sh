@@ -12,8 +12,10 @@ trap 'rm -rf "$work"' EXIT
 holds() { [ -s "$1" ] && grep -aq "$2" "$1"; }
 
 # BLOCKS
-# every cell of the block's sign-off configuration, as listed here by hand
-while read -r block cells; do
+# every cell that the block's sign-off configuration lists, read here with awk apart from gds.tcl
+for block in mirrors comparator; do
+    cells=$(awk '/^cells *=/ { on = 1 } on { while (match($0, /"[^"]+"/)) { print substr($0, RSTART + 1, RLENGTH - 2); $0 = substr($0, RSTART + RLENGTH) } } on && /\]/ { exit }' signoff/$block.toml)
+    if [ -z "$cells" ]; then fail "$block" "no cells read from signoff/$block.toml"; continue; fi
     touch "$work/stamp"
     out=$(make -s gds BLOCK=$block 2>&1)
     status=$?
@@ -24,10 +26,7 @@ while read -r block cells; do
         [ "$gds" -nt "$work/stamp" ] && holds "$gds" "$cell" || missing+=" $cell"
     done
     [ -z "$missing" ] && pass "$block" || fail "$block" "no new GDS of$missing"
-done <<'EOT'
-mirrors mirror_n_basic mirror_n_cascode mirror_n_wilson mirror_p_basic mirror_p_cascode mirror_p_wilson bounds_n_least bounds_p_least bounds_n_greatest bounds_p_greatest bounds_n_space bounds_p_space bounds_n_stack bounds_p_stack bounds_n_wide bounds_bias_wide adc8_units
-comparator comparator comparator_bias
-EOT
+done
 
 # NO CONFIGURATION
 # one line, before the views are rebuilt, which would remove the marker

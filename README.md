@@ -45,7 +45,7 @@ Other targets:
 | `cells/adc8_units.tcl` | the converter's unit array `adc8_units` (38 units in two rows on the gate line `p`, ringed), held to DRC, LVS and PEX in the mirrors' sign-off |
 | `cells/bounds.tcl` | cells at the bounds of the library's calls (least and greatest units, least ring space, longest bias stack, widest rows), held to DRC and LVS in the mirrors' sign-off |
 | `benches/` | the sign-off decks of the mirror and comparator cells with their measurement control files in `benches/measure/`, the whole-ladder ramp bench and the study decks (`benches/README.md`) |
-| `signoff/mirrors.toml` | the sign-off of the mirror and bound cells against `signoff/mirrors.limits.toml`, with our own IREF step rows of the two Wilson cells |
+| `signoff/mirrors.toml` | the sign-off of the mirror and bound cells and the unit array against `signoff/mirrors.limits.toml`, with our own IREF step rows of the two Wilson cells |
 | `signoff/comparator.toml` | the sign-off of the two comparator cells against rows of our own (`doc/cells/comparator.md`) |
 
 ## Using the library in Magic
