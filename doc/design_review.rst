@@ -5,7 +5,7 @@ Every finding against the design of adc8 and the mirror library has one row here
 the case that fails, how much it matters, what we changed, and the test or run that shows the
 change works. A row is closed only when that test or run passes. Figures without a named run are
 hand calculations, and the row says so. Rows on the converter stay open until adc8 exists,
-because no part of it is built yet. The case of each open row also stands on the matching rows
+because only its comparator and unit array are drawn so far. The case of each open row also stands on the matching rows
 of ``signoff/pending``.
 
 .. list-table::
@@ -260,6 +260,12 @@ of ``signoff/pending``.
      - low: a study figure misread
      - ``make mc`` prints the least and the greatest, and the worst by the sense of the figure's row. A missing tool is named once and fails.
      - ``mc:worst-under-min``, ``mc:worst-under-max``, ``mc:order-*``, ``runner:missing-tool``, ``runner:once-*``.
+     - closed
+   * - D1
+     - The converter note said the limiter keeps a node at its trip point from dominating the supply; the unlimited second inverter conducts there.
+     - low: a note overstated
+     - Both notes name the second inverter's crossover current.
+     - none: documents only
      - closed
 
 Runs behind the figures

@@ -20,6 +20,8 @@ The comparator holds three parts:
   never draw more than the limit current (1 µA). Its n side is a stack of two long devices, so
   the inverter trips where the stack carries the limit current.
 - **Second inverter.** A small inverter squares the first inverter's output, o1, up into dk.
+  It has no limiter, so while nk rests at the trip point, o1 sits at its switching point and
+  the comparator also draws this inverter's crossover current.
 
 The bias cell takes the 1 µA that the converter sinks from vlim (a copy of IREF) through a p
 diode, and builds two replicas:
