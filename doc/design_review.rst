@@ -5,8 +5,8 @@ Every finding against the design of adc8 and the mirror library has one row here
 the case that fails, how much it matters, what we changed, and the test or run that shows the
 change works. A row is closed only when that test or run passes. Figures without a named run are
 hand calculations, and the row says so. Rows on the converter stay open until adc8 exists,
-because only its comparator and unit array are drawn so far. The case of each open row also stands on the matching rows
-of ``signoff/pending``.
+because only its comparator cells and unit array are drawn so far. The case of each open row
+also stands on the matching rows of ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -264,7 +264,7 @@ of ``signoff/pending``.
    * - D1
      - The converter note said the limiter keeps a node at its trip point from dominating the supply; the unlimited second inverter conducts there.
      - low: a note overstated
-     - Both notes name the second inverter's crossover current.
+     - Sentence narrowed; the comparator note names the crossover current.
      - none: documents only
      - closed
 

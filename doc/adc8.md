@@ -47,10 +47,9 @@ level 8 in `doc/study-case1-cascode-charge.md`.
 - **Comparator node.** Node Nk is the drain of the p copy and of the k-unit sink, as in the
   bit cell of the thesis (section 3.2, Figure 3.3). Below threshold the sink wins and Nk sits
   low. Above it the copy wins and Nk rises. An inverter chain squares it up. There is no clock
-  and no hysteresis. The first inverter is current-limited (a 1 µA p limiter). The second
-  inverter is not, so while Nk rests at its trip point the comparator also draws the second
-  inverter's crossover current. Its trip point, its sizes and the bias cell that sets both are
-  in `doc/cells/comparator.md`.
+  and no hysteresis. The first inverter is current-limited (a 1 µA p limiter); the second is
+  not. Its trip point, its sizes, the bias cell that sets both, and what the second inverter
+  draws while Nk rests at its trip point are in `doc/cells/comparator.md`.
 - **Clamp.** Each Nk is clamped from below by an n source follower from VDD whose gate is on a
   bias line, `vclamp`, from the comparator bias cell. The node then moves a few tenths of a volt
   around its threshold instead of swinging to the rail, and the sink's cascodes stay saturated
