@@ -7,11 +7,10 @@ gastrostim::ring -type ptap -around bounds_n_least_core -name bounds_n_least
 gastrostim::mirror -style cascode -dev sg13_hv_pmos -w 0.44 -l 0.64 -ratio {1 1 2 4} -dummies 1 -name bounds_p_least_core
 gastrostim::ring -type ntap -around bounds_p_least_core -name bounds_p_least
 
-# the kit's greatest unit, 10 x 10 um
-gastrostim::mirror -style cascode -dev sg13_hv_nmos -w 10 -l 10 -ratio {1 1 2 4} -dummies 1 -name bounds_n_greatest_core
+# the kit's greatest unit, 10 x 10 um: an array of these units is tied by its ring only when
+# it stays two rows high
+gastrostim::mirror -style cascode -dev sg13_hv_nmos -w 10 -l 10 -ratio {1 1} -dummies 0 -name bounds_n_greatest_core
 gastrostim::ring -type ptap -around bounds_n_greatest_core -name bounds_n_greatest
-
-# a pmos array of these units is tied by its ring only when it stays two rows high
 gastrostim::mirror -style cascode -dev sg13_hv_pmos -w 10 -l 10 -ratio {1 1} -dummies 0 -name bounds_p_greatest_core
 gastrostim::ring -type ntap -around bounds_p_greatest_core -name bounds_p_greatest
 
@@ -22,7 +21,7 @@ gastrostim::ring -type ptap -around bounds_n_least_core -space [lindex $least 0]
 gastrostim::ring -type ntap -around bounds_p_least_core -space $gastrostim::um -name bounds_p_space
 
 # longest cascode stacks whose units a ring at 0.43 um still ties
-gastrostim::mirror -style cascode -dev sg13_hv_nmos -w 3 -l 10 -ratio {1 1 2 4} -dummies 1 -bias 52 -name bounds_n_stack_core
+gastrostim::mirror -style cascode -dev sg13_hv_nmos -w 3 -l 10 -ratio {1 1 2 4} -dummies 1 -bias 36 -name bounds_n_stack_core
 gastrostim::ring -type ptap -around bounds_n_stack_core -space 0.43 -name bounds_n_stack
 gastrostim::mirror -style cascode -dev sg13_hv_pmos -w 3 -l 10 -ratio {1 1 2 4} -dummies 1 -bias 28 -name bounds_p_stack_core
 gastrostim::ring -type ntap -around bounds_p_stack_core -space 0.43 -name bounds_p_stack

@@ -228,8 +228,8 @@ also stands on the matching rows of ``signoff/pending``.
    * - L4
      - ``mirror -bias 100`` drew a cell that no ring can tie (a unit 30.6 um from the ring, LU.b).
      - medium: the call draws a cell that cannot be signed off
-     - Every call refuses a cell with a device past the latch-up distance from a ring at 0.43 um. A cascode stack too long names the longest that fits (52 units n, 28 p, at 3/10).
-     - ``lib:bias-stack-past``, ``lib:bias-stack-inside``, ``lib:bias-stack-pmos``, ``lib:ring-latchup-pmos``; ``bounds_n_stack`` and ``bounds_p_stack`` in the mirrors' sign-off.
+     - Every call refuses a cell with a device past the latch-up distance from a ring at 0.43 um. A cascode stack too long names the longest that fits (36 units n, 28 p, at 3/10).
+     - ``lib:bias-stack-past``, ``lib:bias-stack-inside``, ``lib:bias-stack-bounds``, ``lib:ring-latchup-pmos``, ``lib:ring-latchup-nmos``; ``bounds_n_stack`` and ``bounds_p_stack`` in the mirrors' sign-off.
      - closed
    * - L5
      - ``array -units 1000`` and ``comparator -bias -replicas 1000`` passed LVS and failed DRC (TGO.e, TGO.f).
@@ -261,6 +261,12 @@ also stands on the matching rows of ``signoff/pending``.
      - ``make mc`` prints the least and the greatest, and the worst by the sense of the figure's row. A missing tool is named once and fails.
      - ``mc:worst-under-min``, ``mc:worst-under-max``, ``mc:order-*``, ``runner:missing-tool``, ``runner:once-*``.
      - closed
+   * - L10
+     - The library held an nmos diffusion to LU.b by its nearest part only, as the kit's deck does. ``bounds_n_greatest`` and ``bounds_n_stack`` passed sign-off with N+ 28.70 and 22.83 um from their ring.
+     - medium: the cells break LU.b as the kit's rule states it
+     - Every part of an nmos diffusion within 20 um of the ring. Both cells redrawn at the new bounds (two rows, 36-unit stack). ``tools/lu_b.py`` measures every drawn cell.
+     - ``lib:ring-latchup-nmos``, ``lib:ring-latchup-nmos-hand``, ``lib:bias-stack-bounds``, ``lib:comparator-bias-greatest-latchup``, ``rules:lu_b-*``, ``gds:lu_b:*``.
+     - closed
    * - D1
      - The converter note said the limiter keeps a node at its trip point from dominating the supply; the unlimited second inverter conducts there.
      - low: a note overstated
@@ -274,6 +280,12 @@ Runs behind the figures
 - DR1: one-device operating points, ``benches/study/headroom_op.sp`` at ss (ngspice-45, 37 °C,
   2026-12-24), described in ``doc/adc8.md`` under Headroom.
 - DR6: ``bash tests/lib/run.sh`` on 2026-12-24. All three cases passed.
+- L10: ``klayout -b -r tools/lu_b.py`` on the GDS that ``make gds BLOCK=mirrors`` wrote on
+  2026-12-25, before and after the change (28.70 and 22.83 um before, 17.07 and 19.63 um
+  after). The changed library refuses the old cells with the depths that the script measured
+  on their GDS: 22.83 um for the 52-unit stack at its ring of 0.43 um, and 27.63 um for the old
+  ``bounds_n_greatest_core`` at 0.43 um, which its ring at 1.5 um puts 1.07 um farther out, at
+  28.70 um.
 - R4.1: ``benches/study/case1_level8_lag.sp``, with its runs, tables and hand calculation in
   ``doc/study-case1-cascode-charge.md``. The clamped ladder probe,
   ``benches/study/clamp_probe.sp`` run at tt and 3.3 V on 2026-12-24, is described in

@@ -582,14 +582,12 @@ proc gastrostim::array::farthest {desc} {
                 set x [gastrostim::snap [expr {$col * $frame(px,$r)}]]
                 set a [expr {$x + $dx1}]; set c [expr {$x + $dx2}]
                 set b [expr {$frame(rowy,$r) + $dy1}]; set e [expr {$frame(rowy,$r) + $dy2}]
+                # every part of the diffusion within LU.a (pmos) or LU.b (nmos)
+                set depth [expr {min([gastrostim::ring::deepest $a $c $x1 $x2], [gastrostim::ring::deepest $b $e $y1 $y2])}]
                 if {$dev eq "sg13_hv_pmos"} {
-                    # every part of a pmos diffusion within LU.a
-                    set depth [expr {min([gastrostim::ring::deepest $a $c $x1 $x2], [gastrostim::ring::deepest $b $e $y1 $y2])}]
                     set limit [dict get $lim latchup_pmos]
                     set rule LU.a
                 } else {
-                    # some part of an nmos diffusion within LU.b
-                    set depth [expr {min([gastrostim::ring::nearest $a $c $x1 $x2], [gastrostim::ring::nearest $b $e $y1 $y2])}]
                     set limit [dict get $lim latchup_nmos]
                     set rule LU.b
                 }

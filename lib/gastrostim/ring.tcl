@@ -161,9 +161,9 @@ proc gastrostim::ring::body {cmd type around devices} {
 }
 
 # LATCH-UP
-# The ring is the only tie of its body, so every device on that body must lie within the
-# kit's latch-up distance of it: any part of a pmos diffusion within LU.a of the ntap ring,
-# some part of an nmos diffusion within LU.b of the ptap ring.
+# The ring is the only tie of its body, so every part of each device on that body must lie
+# within the kit's latch-up distance of it: a pmos diffusion within LU.a of the ntap ring, an
+# nmos diffusion within LU.b of the ptap ring.
 proc gastrostim::ring::latchup {cmd type around devices box space} {
     set dev [expr {$type eq "ntap" ? "sg13_hv_pmos" : "sg13_hv_nmos"}]
     set lim [gastrostim::device::limits $cmd $dev]
@@ -174,11 +174,7 @@ proc gastrostim::ring::latchup {cmd type around devices box space} {
     foreach d $devices {
         lassign $d kind a b c e
         if {$kind ne $dev} continue
-        if {$type eq "ntap"} {
-            set depth [expr {min([deepest $a $c $ix1 $ix2], [deepest $b $e $iy1 $iy2])}]
-        } else {
-            set depth [expr {min([nearest $a $c $ix1 $ix2], [nearest $b $e $iy1 $iy2])}]
-        }
+        set depth [expr {min([deepest $a $c $ix1 $ix2], [deepest $b $e $iy1 $iy2])}]
         set worst [expr {max($worst, $depth)}]
     }
     set limit [dict get $lim [expr {$type eq "ntap" ? "latchup_pmos" : "latchup_nmos"}]]
@@ -272,10 +268,6 @@ proc gastrostim::ring::deepest {a b lo hi} {
     set mid [expr {($lo + $hi) / 2.0}]
     set x [expr {min(max($mid, $a), $b)}]
     return [expr {min($x - $lo, $hi - $x)}]
-}
-
-proc gastrostim::ring::nearest {a b lo hi} {
-    return [expr {min(min($a - $lo, $hi - $a), min($b - $lo, $hi - $b))}]
 }
 
 # LEAST SPACE

@@ -26,6 +26,17 @@ for block in mirrors comparator; do
         [ "$gds" -nt "$work/stamp" ] && holds "$gds" "$cell" || missing+=" $cell"
     done
     [ -z "$missing" ] && pass "$block" || fail "$block" "no new GDS of$missing"
+
+    # LU.b on each cell, which the kit's deck checks on some part of an N+ area only
+    out=$(klayout -b -r tools/lu_b.py -rd files="$(for cell in $cells; do echo -n "build/gds/$cell.gds "; done)" 2>&1)
+    for cell in $cells; do
+        line=$(grep "^lu_b $cell " <<<"$out")
+        case $line in
+            *": pass"|"lu_b $cell none: "*) pass "lu_b:$cell" ;;
+            "") fail "lu_b:$cell" "no line: $(tail -3 <<<"$out" | tr '\n' '|')" ;;
+            *) fail "lu_b:$cell" "$line" ;;
+        esac
+    done
 done
 
 # NO CONFIGURATION

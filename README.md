@@ -45,6 +45,7 @@ Other targets:
 | `cells/adc8_units.tcl` | the converter's unit array `adc8_units` (38 units in two rows on the gate line `p`, ringed), held to DRC, LVS and PEX in the mirrors' sign-off |
 | `cells/bounds.tcl` | cells at the bounds of the library's calls (least and greatest units, least ring space, longest bias stack, widest rows), held to DRC and LVS in the mirrors' sign-off |
 | `benches/` | the sign-off decks of the mirror and comparator cells with their measurement control files in `benches/measure/`, the whole-ladder ramp bench and the study decks (`benches/README.md`) |
+| `tools/lu_b.py` | the KLayout script that measures LU.b on every part of each N+ area of a cell's GDS |
 | `signoff/mirrors.toml` | the sign-off of the mirror and bound cells and the unit array against `signoff/mirrors.limits.toml`, with our own IREF step rows of the two Wilson cells |
 | `signoff/comparator.toml` | the sign-off of the two comparator cells against rows of our own (`doc/cells/comparator.md`) |
 
@@ -155,13 +156,15 @@ Rules that a call keeps:
   generator's `lmin` and `wmin`: W 0.3 to 10 um, L 0.45 to 10 um for nmos and 0.4 to 10 um for
   pmos), and within what the library's wiring fits (W at least 0.44 um for the strips' Metal1
   area, L at least 0.64 um for the Metal2 space beside the gate stub).
-- A ptap ring goes around nmos units and an ntap ring around pmos units. Every device inside must
-  lie within the kit's latch-up distance of the ring (20 um), because the ring is the only tie.
+- A ptap ring goes around nmos units and an ntap ring around pmos units. Every part of each
+  diffusion inside must lie within the kit's latch-up distance of the ring (20 um, LU.a for pmos
+  and LU.b for nmos), because the ring is the only tie. An array of the kit's greatest unit, 10 x
+  10 um, meets this only while it stays two rows high (a cascode of ratio {1 1} without dummies).
 - A cell that no ring could tie is refused before it is drawn: one with a device past the
   latch-up distance from a ring at 0.43 um, the least space that every cell of one device type
   can take (0.62 um around a cell of n and p rows, and only its n devices count). Every node of a
   cascode's bias stack takes a track, so a long stack pushes the units away from the edge; the
-  refusal then names the longest stack that fits (52 units at 3/10 nmos, 28 at 3/10 pmos, ratio
+  refusal then names the longest stack that fits (36 units at 3/10 nmos, 28 at 3/10 pmos, ratio
   {1 1 2 4}).
 - The ring's net is the body net of the devices that it ties, read from the cell's description
   or, for a cell read from the output folder, from its saved schematic. That net must be a
@@ -205,6 +208,20 @@ kit's names, each of which breaks one of the checks. The cells of `cells/mirrors
 `cells/bounds.tcl` are held to both checks in the mirrors' sign-off, and the comparator cells in
 their own. The bound cells include rings at the least space around the least nmos and pmos
 units (`bounds_n_space` at 0.25 um, `bounds_p_space` at one grid step, 0.005 um), and the longest
-cascode stacks at 0.43 um (`bounds_n_stack` with 52 units, `bounds_p_stack` with 28), and the widest
+cascode stacks at 0.43 um (`bounds_n_stack` with 36 units, `bounds_p_stack` with 28), and the widest
 rows whose ring fits the GDS writer's square (`bounds_n_wide` with 77 units, `bounds_bias_wide`
 with 362 follower replicas).
+
+The kit's KLayout deck, which the sign-off runs, flags an N+ area for LU.b only when no part of it
+lies within 20 um of a substrate tie. `tools/lu_b.py` measures the rule as written, the largest
+distance from any part of an N+ area outside an n-well to a substrate tie, in a straight line
+across any well:
+
+    klayout -b -r tools/lu_b.py -rd files="build/gds/mirror_n_basic.gds build/gds/comparator.gds"
+
+It prints one line a cell with the distance and the place of the farthest N+, and exits 1 when a
+cell lies past the kit's `LU_b` or cannot be read. `make test` runs it on every cell that `make
+gds` writes for both sign-offs. On 2026-12-25 (`make gds` for both blocks, then the script on
+each GDS) the farthest N+ lay 19.63 um from its ring in `bounds_n_stack`, 18.42 um in
+`adc8_units`, 18.30 um in `mirror_n_wilson` and 17.07 um in `bounds_n_greatest`. The p mirror
+cells hold no N+ outside their n-well.
