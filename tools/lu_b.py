@@ -7,7 +7,6 @@ import klayout.db as db
 
 LAYERS = {"activ": (1, 0), "nsd_block": (7, 21), "psd": (14, 0), "nwell": (31, 0), "pwell_block": (46, 21)}
 SIDES = 64
-STEP_UM = 0.001
 
 
 class Bad(Exception):
@@ -86,8 +85,8 @@ def main():
         return 2
     bad = 0
     try:
-        limit = float(globals()["limit"]) if "limit" in globals() else kit_limit()
-    except (Bad, ValueError) as e:
+        limit = kit_limit()
+    except Bad as e:
         print(f"lu_b: {e}")
         return 2
     for path in files:

@@ -28,7 +28,7 @@ for block in mirrors comparator; do
     [ -z "$missing" ] && pass "$block" || fail "$block" "no new GDS of$missing"
 
     # LU.b on each cell, which the kit's deck checks on some part of an N+ area only
-    out=$(klayout -b -r tools/lu_b.py -rd files="$(for cell in $cells; do echo -n "build/gds/$cell.gds "; done)" 2>&1)
+    out=$(klayout -b -r tools/lu_b.py -rd files="$(printf 'build/gds/%s.gds ' $cells)" 2>&1)
     for cell in $cells; do
         line=$(grep "^lu_b $cell " <<<"$out")
         case $line in
